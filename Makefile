@@ -1,0 +1,46 @@
+# sibrf flow. `make` builds every layout and netlist from source and runs `signoff run` on every
+# configuration; `make test` does the same and runs the tests first. Both set up what they need.
+SHELL := /bin/bash
+VENV    := .venv
+PY      := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+# configurations that CI judges whole (signoff/NAME.toml)
+CONFIGS := primitives-sky130
+# test instances on SKY130 (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
+SKY130_CELLS := quad_sky130
+GDS := $(SKY130_CELLS:%=build/gds/%.gds)
+SRC := $(shell find sibrf -name '*.py')
+
+.PHONY: all venv gds pytest signoff test pending clean
+all: signoff
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q "klayout>=0.30" numpy pytest
+	touch $@
+
+gds: $(GDS)
+build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC) | $(VENV)/.done
+	$(PY) -m sibrf.primitives.quad $< --out $@
+
+pytest: gds | $(VENV)/.done
+	$(PY) -m pytest -q
+
+# each configuration whole; a configuration that fails stops the target
+signoff: gds
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run signoff/$$c.toml"; \
+	  signoff run signoff/$$c.toml || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,285 @@
+"""SKY130 (sky130A): layers, rules and device drawing, directly in klayout.db.
+
+The kit's KLayout PCell library does not load here, so every device is drawn from the rules below.
+Each rule is a number in nm (or nm^2 for areas) with the name that the SkyWater SKY130 periphery
+design rules give it ("SKY130 PDK documentation, Periphery Rules"). Where a rule has a one-direction
+variant (licon.5c, licon.8a, li.5, m1.5, via.5a, via2.5), the drawing meets the larger value in
+the direction named in the comment.
+"""
+
+from __future__ import annotations
+
+from .._db import db
+from .base import Device, Kit, KitError, fit_cuts, require
+
+# GDS layer/datatype by role (SKY130 PDK documentation, "GDS Layers Information").
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li.pin": (67, 16),
+    "li.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "met1.label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "boundary": (235, 4),
+}
+
+# name -> (value, rule); lengths in nm, areas in nm^2.
+RULES = {
+    "grid": (5, "x.1: manufacturing grid 0.005 um"),
+    "diff_w": (150, "difftap.1: min width of diff or tap"),
+    "gate_w": (420, "difftap.2: min width of diff under a gate (transistor width)"),
+    "diff_s": (270, "difftap.3: min spacing of diff or tap"),
+    "poly_w": (150, "poly.1a: min width of poly (gate length of nfet_01v8)"),
+    "poly_s": (210, "poly.2: min spacing of poly"),
+    "poly_diff_s": (75, "poly.4: min spacing of field poly to diff"),
+    "diff_ext": (250, "poly.7: min extension of diff beyond gate"),
+    "poly_endcap": (130, "poly.8: min extension of poly beyond diff"),
+    "licon": (170, "licon.1: licon size"),
+    "licon_s": (170, "licon.2: min spacing of licon"),
+    "licon_diff_enc": (40, "licon.5a: min enclosure of licon by diff"),
+    "licon_diff_enc1": (60, "licon.5c: enclosure of licon by diff in one direction (x here)"),
+    "licon_tap_enc1": (120, "licon.7: enclosure of licon by tap in one direction (across the strip)"),
+    "licon_poly_enc": (50, "licon.8: min enclosure of poly licon by poly"),
+    "licon_poly_enc1": (80, "licon.8a: enclosure of poly licon by poly in one direction (x here)"),
+    "licon_gate_s": (55, "licon.11: min spacing of diff licon to gate"),
+    "licon_npc_s": (90, "licon.13: min spacing of diff licon to npc"),
+    "polylicon_diff_s": (190, "licon.14: min spacing of poly licon to diff"),
+    "npc_enc": (100, "licon.15: min enclosure of poly licon by npc"),
+    "npc_w": (270, "npc.1: min width of npc"),
+    "li_w": (170, "li.1: min width of li"),
+    "li_s": (170, "li.3: min spacing of li"),
+    "li_enc1": (80, "li.5: enclosure of licon by li on two opposite sides"),
+    "li_area": (56100, "li.6: min area of li, nm^2"),
+    "mcon": (170, "ct.1: mcon size"),
+    "mcon_s": (190, "ct.2: min spacing of mcon"),
+    "m1_w": (140, "m1.1: min width of met1"),
+    "m1_s": (140, "m1.2: min spacing of met1"),
+    "m1_mcon_enc": (30, "m1.4: min enclosure of mcon by met1"),
+    "m1_mcon_enc1": (60, "m1.5: enclosure of mcon by met1 on two opposite sides"),
+    "m1_area": (83000, "m1.6: min area of met1, nm^2"),
+    "via": (150, "via.1a: via size"),
+    "via_s": (170, "via.2: min spacing of via"),
+    "m1_via_enc": (55, "via.4a: min enclosure of via by met1"),
+    "m1_via_enc1": (85, "via.5a: enclosure of via by met1 on two opposite sides"),
+    "m2_w": (140, "m2.1: min width of met2"),
+    "m2_s": (140, "m2.2: min spacing of met2"),
+    "m2_via_enc": (55, "m2.4: min enclosure of via by met2"),
+    "m2_via_enc1": (85, "m2.5: enclosure of via by met2 on two opposite sides"),
+    "m2_area": (67600, "m2.6: min area of met2, nm^2"),
+    "via2": (200, "via2.1a: via2 size"),
+    "via2_s": (200, "via2.2: min spacing of via2"),
+    "m2_via2_enc": (40, "via2.4: min enclosure of via2 by met2"),
+    "m2_via2_enc1": (85, "via2.5: enclosure of via2 by met2 on two opposite sides"),
+    "m3_w": (300, "m3.1: min width of met3"),
+    "m3_s": (300, "m3.2: min spacing of met3"),
+    "m3_via2_enc": (65, "m3.4: min enclosure of via2 by met3"),
+    "m3_area": (240000, "m3.6: min area of met3, nm^2"),
+    "sdm_enc": (125, "nsd.5a / psd.5a: min enclosure of diff or tap by its implant"),
+    "sdm_w": (380, "nsd.1 / psd.1: min width of nsdm, psdm"),
+    "nwell_tap_enc": (180, "nwell.5: min enclosure of n-tap by nwell"),
+}
+
+# Metal stack from li upwards: (metal, cut above it, cut size, cut spacing,
+#                               enclosure below, enclosure above) -- the larger one-direction values.
+STACK = ["li", "met1", "met2", "met3"]
+CUTS = {
+    ("li", "met1"): ("mcon", "mcon", "mcon_s", 0, "m1_mcon_enc1"),
+    ("met1", "met2"): ("via", "via", "via_s", "m1_via_enc1", "m2_via_enc1"),
+    ("met2", "met3"): ("via2", "via2", "via2_s", "m2_via2_enc1", "m3_via2_enc"),
+}
+
+MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8"}
+TAP_KINDS = ("ptap", "ntap")
+
+
+class Sky130(Kit):
+    NAME = "sky130"
+    GRID = 5
+    LAYERS = LAYERS
+    RULES = RULES
+    MOS_KINDS = MOS_KINDS
+
+    # gap kept between a diff licon column and the gate (>= licon.11)
+    SG = 75
+
+    def r(self, name):
+        return self.RULES[name][0]
+
+    def _rule_text(self, name):
+        return self.RULES[name][1]
+
+    # ------------------------------------------------------------------ transistor
+    def mos(self, kind: str, w: int, l: int, nf: int) -> Device:
+        """A multi-finger transistor: nf gates of length l over one diffusion of finger width w.
+
+        Diffusion bottom at y = 0, left at x = 0. Contact columns alternate source, drain, source...
+        (column 0 is a source). Gates join in a poly bar above the diffusion, contacted to a met1
+        strip (terminal 'g'). Each source and drain column carries li and a met1 column
+        (terminals 's' and 'd'), which the primitive extends to its buses.
+        """
+        if kind not in MOS_KINDS:
+            raise KitError(f"kit sky130 has no transistor kind {kind!r}; known: {sorted(MOS_KINDS)}")
+        require(isinstance(nf, int) and nf >= 1, "nf", f"nf = {nf}: at least one finger")
+        for v, what in ((w, "finger width w"), (l, "gate length l")):
+            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
+            self.on_grid(v, what)
+        require(w >= self.r("gate_w"), "difftap.2", f"finger width w = {w} nm is under 420 nm")
+        require(l >= self.r("poly_w"), "poly.1a", f"gate length l = {l} nm is under 150 nm")
+        key = ("mos", kind, w, l, nf)
+        if key in self._cache:
+            return self._cache[key]
+        r = self.r
+        lic, sg = r("licon"), self.SG
+        e1 = r("licon_diff_enc1")
+        pitch = lic + 2 * sg + l
+        cell = self.new_cell(f"sibrf_{kind}_w{w}_l{l}_nf{nf}")
+        wd = 2 * e1 + lic + nf * pitch
+        diff = self.box(cell, "diff", 0, 0, wd, w)
+        e = r("sdm_enc")
+        self.box(cell, "nsdm", -e, -e, wd + e, w + e)
+        # contact columns
+        ys = fit_cuts(w, lic, r("licon_s"), r("licon_diff_enc"), self.GRID)
+        require(len(ys) > 0, "licon.5a", f"finger width {w} nm holds no diff licon")
+        lic_bot, lic_top = ys[0], ys[-1] + lic
+        ms = fit_cuts(lic_top - lic_bot, r("mcon"), r("mcon_s"), 0, self.GRID)
+        m1w = 260  # met1 column: mcon enclosed >= 30 across, via of the primitive enclosed 55 across
+        s_cols, d_cols = [], []
+        for i in range(nf + 1):
+            x0 = e1 + i * pitch
+            for y in ys:
+                self.box(cell, "licon", x0, y, x0 + lic, y + lic)
+            self.box(cell, "li", x0, lic_bot - r("li_enc1"), x0 + lic, lic_top + r("li_enc1"))
+            for y in ms:
+                self.box(cell, "mcon", x0, lic_bot + y, x0 + lic, lic_bot + y + r("mcon"))
+            mb = lic_bot + ms[0] - r("m1_mcon_enc1")
+            mt = lic_bot + ms[-1] + r("mcon") + r("m1_mcon_enc1")
+            hmin = -(-r("m1_area") // m1w)
+            if mt - mb < hmin:
+                mb = mt - ((hmin + self.GRID - 1) // self.GRID) * self.GRID
+            xc = x0 + lic // 2
+            col = self.box(cell, "met1", xc - m1w // 2, mb, xc + m1w // 2, mt)
+            (s_cols if i % 2 == 0 else d_cols).append(("met1", col))
+        # gates and the poly bar above the diffusion
+        gx = [e1 + lic + sg + j * pitch for j in range(nf)]
+        bar_b = w + 200  # poly licon bottom at w + 250 >= licon.14 (190) from diff
+        pe, pe1 = r("licon_poly_enc"), r("licon_poly_enc1")
+        bar_t = bar_b + lic + 2 * pe
+        for x in gx:
+            self.box(cell, "poly", x, -r("poly_endcap"), x + l, bar_t)
+        cx = wd // 2
+        bx0, bx1 = min(gx[0], cx - lic // 2 - pe1), max(gx[-1] + l, cx + lic // 2 + pe1)
+        bx0, bx1 = bx0 // self.GRID * self.GRID, -(-bx1 // self.GRID) * self.GRID
+        self.box(cell, "poly", bx0, bar_b, bx1, bar_t)
+        gxs = fit_cuts(bx1 - bx0, lic, r("licon_s"), pe1, self.GRID)
+        ly0 = bar_b + pe
+        for x in gxs:
+            self.box(cell, "licon", bx0 + x, ly0, bx0 + x + lic, ly0 + lic)
+        gl0, gl1 = bx0 + gxs[0] - r("li_enc1"), bx0 + gxs[-1] + lic + r("li_enc1")
+        self.box(cell, "li", gl0, ly0, gl1, ly0 + lic)
+        ne = r("npc_enc")
+        self.box(cell, "npc", bx0 + gxs[0] - ne, ly0 - ne, bx0 + gxs[-1] + lic + ne, ly0 + lic + ne)
+        gms = fit_cuts(gl1 - gl0, r("mcon"), r("mcon_s"), 0, self.GRID)
+        for x in gms:
+            self.box(cell, "mcon", gl0 + x, ly0, gl0 + x + r("mcon"), ly0 + r("mcon"))
+        gm = self.box(cell, "met1", gl0 + gms[0] - r("m1_mcon_enc1"), ly0 - r("m1_mcon_enc"),
+                      gl0 + gms[-1] + r("mcon") + r("m1_mcon_enc1"), ly0 + r("mcon") + r("m1_mcon_enc"))
+        dev = Device(cell, {"s": s_cols, "d": d_cols, "g": [("met1", gm)], "diff": [("diff", diff)]},
+                     {"kind": kind, "model": MOS_KINDS[kind], "w": w, "l": l, "nf": nf,
+                      "width": wd, "gate_top": gm.top})
+        self._cache[key] = dev
+        return dev
+
+    # ------------------------------------------------------------------ tap
+    def tap(self, kind: str, w: int, h: int) -> Device:
+        """A substrate tap ('ptap': p+ on substrate) or well tap ('ntap': n+ in n-well), w by h nm
+        of tap diffusion at the origin, contacted along its longer side, li and met1 over it
+        (terminal 'tap', met1)."""
+        if kind not in TAP_KINDS:
+            raise KitError(f"kit sky130 has no tap kind {kind!r}; known: {list(TAP_KINDS)}")
+        for v, what in ((w, "tap width"), (h, "tap height")):
+            self.on_grid(v, what)
+        r = self.r
+        short, long_ = min(w, h), max(w, h)
+        require(short >= r("licon") + 2 * r("licon_tap_enc1"), "licon.7",
+                f"tap {w} x {h} nm: the short side must be >= 410 nm to enclose licon by 120 nm")
+        key = ("tap", kind, w, h)
+        if key in self._cache:
+            return self._cache[key]
+        cell = self.new_cell(f"sibrf_{kind}_{w}x{h}")
+        self.box(cell, "tap", 0, 0, w, h)
+        e = r("sdm_enc")
+        self.box(cell, "psdm" if kind == "ptap" else "nsdm", -e, -e, w + e, h + e)
+        if kind == "ntap":
+            n = r("nwell_tap_enc")
+            self.box(cell, "nwell", -n, -n, w + n, h + n)
+        lic = r("licon")
+        along = fit_cuts(long_, lic, r("licon_s"), r("li_enc1"), self.GRID)
+        across = (short - lic) // 2 // self.GRID * self.GRID
+        horiz = w >= h
+
+        def rect(a0, a1, c0, c1, role):  # along-axis a, across-axis c
+            return self.box(cell, role, a0, c0, a1, c1) if horiz else self.box(cell, role, c0, a0, c1, a1)
+
+        for a in along:
+            rect(a, a + lic, across, across + lic, "licon")
+        rect(along[0] - r("li_enc1"), along[-1] + lic + r("li_enc1"), across, across + lic, "li")
+        la0, la1 = along[0] - r("li_enc1"), along[-1] + lic + r("li_enc1")
+        mc = fit_cuts(la1 - la0, r("mcon"), r("mcon_s"), 0, self.GRID)
+        for a in mc:
+            rect(la0 + a, la0 + a + r("mcon"), across, across + r("mcon"), "mcon")
+        m = rect(la0 + mc[0] - r("m1_mcon_enc1"), la0 + mc[-1] + r("mcon") + r("m1_mcon_enc1"),
+                 across - r("m1_mcon_enc"), across + lic + r("m1_mcon_enc"), "met1")
+        dev = Device(cell, {"tap": [("met1", m)]}, {"kind": kind, "w": w, "h": h})
+        self._cache[key] = dev
+        return dev
+
+    # ------------------------------------------------------------------ via stack
+    def via_stack(self, bottom: str, top: str, w: int, h: int) -> Device:
+        """Cuts from metal `bottom` up to `top` (li, met1, met2, met3) filling a w x h nm pad on
+        every layer, each cut enclosed on all sides by the larger (one-direction) enclosure."""
+        if bottom not in STACK or top not in STACK or STACK.index(bottom) >= STACK.index(top):
+            raise KitError(f"kit sky130 via_stack: {bottom!r} to {top!r} is not a climb of {STACK}")
+        self.on_grid(w, "via stack width")
+        self.on_grid(h, "via stack height")
+        key = ("via", bottom, top, w, h)
+        if key in self._cache:
+            return self._cache[key]
+        r = self.r
+        plan = []
+        layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+        for lo, hi in zip(layers, layers[1:]):
+            cut, size, space, enc_lo, enc_hi = CUTS[(lo, hi)]
+            enc = max(r(enc_lo) if enc_lo else 0, r(enc_hi))
+            xs = fit_cuts(w, r(size), r(space), enc, self.GRID)
+            ys = fit_cuts(h, r(size), r(space), enc, self.GRID)
+            require(bool(xs) and bool(ys), RULES[enc_hi][1].split(":")[0],
+                    f"via stack {w} x {h} nm holds no {cut} between {lo} and {hi} "
+                    f"(cut {r(size)} nm, enclosure {enc} nm)")
+            plan.append((cut, r(size), xs, ys))
+        cell = self.new_cell(f"sibrf_via_{bottom}_{top}_{w}x{h}")
+        for m in layers:
+            self.box(cell, m, 0, 0, w, h)
+        for cut, size, xs, ys in plan:
+            for x in xs:
+                for y in ys:
+                    self.box(cell, cut, x, y, x + size, y + size)
+        dev = Device(cell, {m: [(m, db.Box(0, 0, w, h))] for m in layers}, {"w": w, "h": h})
+        self._cache[key] = dev
+        return dev

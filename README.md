@@ -1,0 +1,45 @@
+# sibrf
+
+sibrf is a Python library of analog and RF layout primitives written in klayout.db, and the blocks
+built from them on two open kits, SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Its first block is an
+I/Q direct-conversion up-mixer for Mode 1 of multiband OFDM UWB (Channels 1 to 3, LO 3,432, 3,960
+and 4,488 MHz, baseband to 264 MHz). Instead of redrawing pairs, switching quads, resistor loads and
+guard rings by hand for each tape-out, a designer calls a primitive with sizes and gets a layout
+that is clean in DRC and LVS, with its pins labelled and its matching pattern written in the code.
+
+What exists now: the SKY130 kit layer (`sibrf.kits`), the unit-pattern placer (`sibrf.place`) and the
+Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with its test instance
+(tests/cases/quad_sky130) and an on-resistance bench. Everything else of the plan is listed, a row
+each, in signoff/pending.
+
+## The two commands
+
+On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` set):
+
+    make          # set up the venv, build every layout and netlist, run `signoff run` on every configuration
+    make test     # the same build, then pytest, then `signoff run` whole on every configuration; CI runs this
+
+`.ci/run` installs what it uses and calls `make test`.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (DRC, LVS, extraction and the specification's rows over
+  corners and mismatch). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
+  failing item is on signoff/pending, which is not signed off.
+- From the machine image, used where they lie: KLayout 0.30, Magic, Netgen, ngspice 45, xschem, and
+  the kits under `$PDK_ROOT`.
+- Into the project's venv (.venv) from PyPI: klayout, numpy, pytest. The plan also names cace and
+  matplotlib; they come with the parts that import them (the CACE datasheet is not built yet).
+
+## Layout
+
+    sibrf/kits/          kit layer: layers, rules (named after the kit's rules), device makers
+    sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, dummies
+    sibrf/primitives/    quad.py (switching quartet), ring.py (the tap ring the quad sits in)
+    sibrf/sizing/        hand calculations (switch on-resistance)
+    tests/cases/         the project's test inputs: test instances (parameters, hand-written schematics)
+    benches/sky130/      ngspice decks that signoff runs
+    signoff/             configurations, equal copies of the locked limits, the pending list
+    docs/                datasheets, hand calculations, the review table, timings
+
+build/ holds every generated layout, netlist and run, and is never committed.
