@@ -2,7 +2,9 @@
 # configuration; `make test` does the same and runs the tests first. Both set up what they need.
 SHELL := /bin/bash
 VENV    := .venv
-PY      := $(VENV)/bin/python
+# the venv's Python once `make venv` has made it (the README's commands make it first); before that,
+# and in signoff's fault copies, the machine's python3, which also has klayout.db
+PY      := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
@@ -14,7 +16,9 @@ GDS := $(SKY130_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 
 .PHONY: all venv gds pytest signoff test pending clean
-all: signoff
+all:
+	$(MAKE) venv
+	$(MAKE) signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -24,10 +28,10 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 gds: $(GDS)
-build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC) | $(VENV)/.done
+build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.quad $< --out $@
 
-pytest: gds | $(VENV)/.done
+pytest: gds
 	$(PY) -m pytest -q
 
 # each configuration whole; a configuration that fails stops the target
@@ -40,7 +44,11 @@ signoff: gds
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: pytest signoff pending
+test:
+	$(MAKE) venv
+	$(MAKE) pytest
+	$(MAKE) signoff
+	$(MAKE) pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""Hand sizing: equations and small device tables that the designs and their rows are sized from."""
