@@ -186,3 +186,27 @@ def test_schematic_matches_generator_netlist():
     assert set(a) == set(b)
     for key in a:
         assert a[key] == pytest.approx(b[key])
+
+
+# ---- sibrf also runs inside KLayout (`klayout -zz`, KLayout's own Python), as SG13G2 builds will
+def test_klayout_zz_draws_the_same_quad(tmp_path):
+    import shutil
+    import subprocess
+    exe = shutil.which("klayout")
+    assert exe, "klayout is not installed"
+    root = Path(__file__).resolve().parents[1]
+    out_k = tmp_path / "k.gds"
+    script = tmp_path / "draw.py"
+    script.write_text(
+        "import sys\n"
+        f"sys.path.insert(0, {str(root)!r})\n"
+        "from sibrf.primitives import quad\n"
+        f"quad.build({str(CASE / 'params.toml')!r}, {str(out_k)!r})\n")
+    r = subprocess.run([exe, "-zz", "-r", str(script)], capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0 and out_k.is_file(), r.stdout + r.stderr
+    out_p = tmp_path / "p.gds"
+    quad.build(CASE / "params.toml", out_p)
+    a, b = db.Layout(), db.Layout()
+    a.read(str(out_k))
+    b.read(str(out_p))
+    assert db.LayoutDiff().compare(a, b)
