@@ -1,0 +1,70 @@
+"""The issue-8 probes that compute or compare figures (docs/probes): they pass on good input and fail
+on missing, garbled or just-off input."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+PROBES = Path(__file__).resolve().parents[1] / "docs" / "probes"
+
+
+def run(script, *args):
+    return subprocess.run([sys.executable, str(PROBES / script), *map(str, args)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def formula_values():
+    r = run("case2_formula.py")
+    assert r.returncode == 0, r.stderr
+    return r
+
+
+def test_case1_bins_checks_pass():
+    r = run("case1_bins.py")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "FAIL" not in r.stdout
+
+
+def good_log():
+    """A log in the form ngspice prints (name = value) holding the formula's own values."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("c2", PROBES / "case2_formula.py")
+    m = importlib.util.module_from_spec(spec)
+    argv, sys.argv = sys.argv, [str(PROBES / "case2_formula.py")]
+    try:
+        spec.loader.exec_module(m)
+    finally:
+        sys.argv = argv
+    return {k: v for k, v in m.calc.items()}
+
+
+def write(tmp_path, vals):
+    p = tmp_path / "case2_load.log"
+    p.write_text("".join(f"{k:<20}=  {v:.9e}\n" for k, v in vals.items()))
+    return p
+
+
+def test_case2_formula_agrees_with_an_exact_log(tmp_path):
+    r = run("case2_formula.py", write(tmp_path, good_log()))
+    assert r.returncode == 0, r.stdout
+
+
+def test_case2_formula_fails_just_past_its_tolerance(tmp_path):
+    vals = good_log()
+    vals["z100_3520"] *= 1 + 1.2e-4   # just past the 1e-4 it allows
+    r = run("case2_formula.py", write(tmp_path, vals))
+    assert r.returncode == 1 and "FAIL z100_3520" in r.stdout
+
+
+def test_case2_formula_fails_on_a_missing_value(tmp_path):
+    vals = good_log()
+    del vals["z0_4576"]
+    r = run("case2_formula.py", write(tmp_path, vals))
+    assert r.returncode == 1 and re.search(r"FAIL z0_4576: not in", r.stdout)
+
+
+def test_case2_formula_fails_on_a_missing_or_garbled_log(tmp_path):
+    assert run("case2_formula.py", tmp_path / "none.log").returncode != 0
+    g = tmp_path / "garbled.log"
+    g.write_text("z0_3520 = not-a-number\n")
+    assert run("case2_formula.py", g).returncode != 0

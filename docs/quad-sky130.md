@@ -85,7 +85,7 @@ the model's Ron moves about 8% more than gm/Id predicts (probably through its mo
 | ron_offset1, ron_offset2 | ron.ron_mis1_pct, ron_mis2_pct, no mismatch, every corner | -1% to +1% | at most 0.4%: the switches differ only in met2 bus length to the pin (about 1.5 ohm of 371) | 2.5 x |
 | ron_mis1, ron_mis2 | ron.ron_mis1_pct, ron_mis2_pct; sigma of 20 samples (signoff judges them at tt) | at most 6.4% | 3.99% (tt, extracted view) | x1.6: 1.08 for the model's sensitivity above gm/Id, 1.5 for the spread of a 20-sample sigma (its 99.9th percentile is 1.52 x the true sigma) |
 
-Contacts and wiring, by hand from the drawn cut counts and the extraction values of the kit's Magic
+Hand calculation of the contacts and wiring, from the drawn cut counts and the extraction values of the kit's Magic
 technology file (its `contact` and `resist` lines): a switch has 2 units of 4 fingers, so 4 drain and
 6 source columns of 3 diff licons each; at 185 ohm per ndiff licon that is 185/12 + 185/18 = 25.7 ohm;
 mcon (9.3 ohm) and via (4.5 ohm), one per column row, 3.2 ohm; each pin reaches its two buses through
