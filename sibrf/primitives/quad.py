@@ -133,7 +133,7 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
     g0 = gtop + GATE_TO_BUS
     gate_bus = {n: (g0 + i * (BUS_W + BUS_S), g0 + i * (BUS_W + BUS_S) + BUS_W) for i, n in enumerate(GATE_BUSES)}
     mid = g0 + BUS_W + BUS_S // 2
-    assert (BUS_S // 2) % kit.GRID == 0
+    kit.on_grid(mid, "mirror line of the rows")
     sd_bus0 = {n: (-ROW_TO_BUS - i * (BUS_W + BUS_S) - BUS_W, -ROW_TO_BUS - i * (BUS_W + BUS_S))
                for i, n in enumerate(SD_BUSES)}
 
