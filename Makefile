@@ -11,11 +11,11 @@ export OMP_NUM_THREADS := 1
 # configurations that CI judges whole (signoff/NAME.toml)
 CONFIGS := primitives-sky130
 # test instances on SKY130 (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
-SKY130_CELLS := quad_sky130
+SKY130_CELLS := quad_sky130 quad_sky130_min
 GDS := $(SKY130_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 
-.PHONY: all venv gds pytest signoff test pending clean
+.PHONY: all venv gds views pytest signoff test pending clean
 all:
 	$(MAKE) venv
 	$(MAKE) signoff
@@ -30,6 +30,11 @@ $(VENV)/.done: pyproject.toml
 gds: $(GDS)
 build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.quad $< --out $@
+
+# pictures for the docs (committed; made by sibrf.view from the built GDS)
+views: docs/quad_sky130.png
+docs/%.png: build/gds/%.gds
+	$(PY) -m sibrf.view $< $@
 
 pytest: gds
 	$(PY) -m pytest -q

@@ -178,9 +178,11 @@ def devices(text):
     return out
 
 
-def test_schematic_matches_generator_netlist():
-    prm = quad.load_params(CASE / "params.toml")
-    sch = (CASE / "quad_sky130.spice").read_text()
+@pytest.mark.parametrize("case", ["quad_sky130", "quad_sky130_min"])
+def test_schematic_matches_generator_netlist(case):
+    d = CASE.parent / case
+    prm = quad.load_params(d / "params.toml")
+    sch = (d / f"{case}.spice").read_text()
     gen = quad.netlist("sky130", prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
     a, b = devices(sch), devices(gen)
     assert set(a) == set(b)
@@ -210,3 +212,12 @@ def test_klayout_zz_draws_the_same_quad(tmp_path):
     a.read(str(out_k))
     b.read(str(out_p))
     assert db.LayoutDiff().compare(a, b)
+
+
+def test_narrow_gate_strip_refuses_crossing_stubs():
+    k = kits.get("sky130")
+    # column 1: M12 (LON, upper bus) below, M11 (LOP, lower bus) above: their stubs would cross
+    with pytest.raises(ValueError, match="too narrow"):
+        quad.make(k, 150, 1, dict(WF), pattern="xBADCx/xABCDx")
+    # with four fingers the strip passes both stubs apart
+    quad.make(kits.get("sky130"), 150, 4, dict(WF), pattern="xBADCx/xABCDx")

@@ -48,7 +48,8 @@ BUS_S = 300
 ROW_TO_BUS = 400      # lowest point of the diffusion to the first S/D bus
 GATE_TO_BUS = 400     # highest gate strip to the first gate bus
 STUB_W = 260
-STUB_OFF = 300        # gate stubs of the lower row sit left of the unit's centre, the upper's right
+STUB_OFF = 300        # gate stubs of the lower row sit left of the gate strip's centre, the upper's
+                      # right, as far as the strip allows (a narrow strip of few fingers: less)
 STRAP_W = 500
 STRAP_S = 300
 ARRAY_TO_STRAP = 600
@@ -128,6 +129,20 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
     wmax = max(max(r) for r in widths)
     gtop = max(d.params["gate_top"] for r in devs for d in r)
 
+    # gate stubs: offset from the gate strip's centre, within the narrowest strip
+    g_w = min(d.boxes("g", "met1")[0].width() for r in devs for d in r)
+    off = max(0, min(STUB_OFF, (g_w - STUB_W) // 2)) // kit.GRID * kit.GRID
+    if 2 * off < STUB_W + kit.rule("m1_s"):
+        # too narrow to pass two stubs apart: both rows' stubs of a column share one x, which
+        # shorts them only where the lower row climbs to the upper bus and the upper row to the lower
+        off = 0
+        for c in range(ncol):
+            lo, hi = rows[0][c], rows[1][c]
+            if SYMBOLS.get(lo) and SYMBOLS.get(hi) and \
+                    GATE_BUSES.index(NETS[SYMBOLS[lo]][1]) > GATE_BUSES.index(NETS[SYMBOLS[hi]][1]):
+                raise KitError(f"quad: with nf = {nf} the gate strip is too narrow ({g_w} nm) to pass "
+                               f"the stubs of column {c} ({lo} below, {hi} above) to their LO buses")
+
     top = kit.new_cell(name)
     # y of the buses, lower row; the upper row mirrors about y = mid
     g0 = gtop + GATE_TO_BUS
@@ -175,7 +190,7 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
             sw = SYMBOLS[ch]
             dnet, gnet, snet = NETS[sw]
             # gate stub to its LO bus
-            xc = x + wd // 2 + (STUB_OFF if upper else -STUB_OFF)
+            xc = x + gate.center().x + (off if upper else -off)
             b0, b1 = gate_bus[gnet]
             yb = (b0 + b1) // 2
             if upper:  # the upper row reaches the bus mirrored: its bus is at mirror of the other

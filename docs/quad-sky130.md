@@ -14,6 +14,27 @@ The SKY130 test instance of the cross-quad switching quartet (architecture, sect
 Each switch: sky130_fd_pr__nfet_01v8, L = 0.15 um, 2 units (one per row), each nf = 4 fingers of
 1.0 um: 8 fingers, W = 8 um. Four dummy units (nf = 4, 1.0 um) wholly on VSS.
 
+## Layout
+
+![quad_sky130](quad_sky130.png)
+
+(Picture made by `make views`: `python -m sibrf.view build/gds/quad_sky130.gds docs/quad_sky130.png`.)
+
+Pattern `xABCDx/xDCBAx` (A..D = M11..M14, x = dummy), the upper row the mirror image of the lower:
+every switch has one unit in each row and all four share one centroid (tests/test_quad.py measures
+it on the drawn diffusion, also with one switch at half width). Gate strips climb on met1 to the
+LOP and LON buses (met2) between the rows; source and drain columns drop to four met2 buses per row
+(OUTP, OUTN, S1, S2), joined between the rows by met3 straps at both sides; a closed p+ ring (VSS)
+with met1 surrounds the cell; the dummies' gate, source and drain are one met1 block on the ring.
+Area 313.04 um^2 (`signoff run signoff/primitives-sky130.toml`, figure quad_sky130.area_um2).
+
+A second instance, quad_sky130_min (tests/cases/quad_sky130_min: one finger of 420 nm, L 150 nm per
+unit, the smallest the kit draws), is judged in drc, lvs and pex in the same run (181.94 um^2). A
+sweep of six other sizes (nf 1 to 6, L 150 to 500 nm, finger widths 350 to 2000 nm, one switch at
+half width) run through `signoff run --only drc,lvs,pex` in a scratch folder found that with one or
+two fingers the gate stubs left their strip; the generator now centres them there (and refuses a
+pattern whose stubs would then cross), and all six passed.
+
 ## Conditions (bench `ron`, benches/sky130/quad_ron.sp)
 
 - S1 = S2 = 0.5 V; OUTP = OUTN = 0.55 V (Vds = 50 mV, deep triode); body 0 V (Vsb = 0.5 V).
