@@ -30,10 +30,11 @@ Area 313.04 um^2 (`signoff run signoff/primitives-sky130.toml`, figure quad_sky1
 
 A second instance, quad_sky130_min (tests/cases/quad_sky130_min: one finger of 420 nm, L 150 nm per
 unit, the smallest the kit draws), is judged in drc, lvs and pex in the same run (181.94 um^2). A
-sweep of six other sizes (nf 1 to 6, L 150 to 500 nm, finger widths 350 to 2000 nm, one switch at
-half width) run through `signoff run --only drc,lvs,pex` in a scratch folder found that with one or
-two fingers the gate stubs left their strip; the generator now centres them there (and refuses a
-pattern whose stubs would then cross), and all six passed.
+sweep of six other sizes (docs/probes/quad_sweep.py: nf 1 to 6, L 150 to 500 nm, finger widths 420
+to 2000 nm, M12 at half width in three of them; `signoff run OUT/sweep.toml --only drc,lvs,pex`,
+matching each against the generator's own netlist) found that with one or two fingers the gate stubs
+left their strip; the generator now centres them there (and refuses a pattern whose stubs would then
+cross), and all six passed drc, lvs and pex.
 
 ## Conditions (bench `ron`, benches/sky130/quad_ron.sp)
 
