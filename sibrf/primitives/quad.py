@@ -126,7 +126,6 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
     pitch = wd + kit.rule("diff_s")
     ncol = len(rows[0])
     xa = ncol * pitch - kit.rule("diff_s")  # array width
-    wmax = max(max(r) for r in widths)
     gtop = max(d.params["gate_top"] for r in devs for d in r)
 
     # gate stubs: offset from the gate strip's centre, within the narrowest strip
@@ -181,11 +180,10 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
             x = c * pitch
             t = db.Trans(db.Trans.M0, x, 2 * mid) if upper else db.Trans(x, 0)
             top.insert(db.CellInstArray(dev.cell.cell_index(), t))
-            w = dev.params["w"]
             gate = dev.boxes("g", "met1")[0]
             if ch == place.DUMMY:
-                # gate, source and drain in one met1 block down to the ring strip
-                box("met1", x, ring_y0 - RING_W + 60, x + wd, gate.top, upper)
+                # gate, source and drain in one met1 block, down into the ring strip's met1
+                box("met1", x, ring_y0 - RING_W // 2, x + wd, gate.top, upper)
                 continue
             sw = SYMBOLS[ch]
             dnet, gnet, snet = NETS[sw]
@@ -240,6 +238,8 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
 def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str = "quad") -> str:
     """The SPICE that the layout must match, from the same parameters (one instance per unit;
     the dummies, shorted to VSS, are left out)."""
+    if kit_name != "sky130":
+        raise KitError(f"quad netlist: kit {kit_name!r} is not built yet; built: sky130")
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for sw, (d, g, s) in NETS.items():
         for u in range(units):
