@@ -8,8 +8,9 @@ guard rings by hand for each tape-out, a designer calls a primitive with sizes a
 that is clean in DRC and LVS, with its pins labelled and its matching pattern written in the code.
 
 What exists now: the SKY130 kit layer (`sibrf.kits`), the unit-pattern placer (`sibrf.place`) and the
-Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with its test instance
-(tests/cases/quad_sky130) and an on-resistance bench. Everything else of the plan is listed, a row
+Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with two test instances
+(tests/cases/quad_sky130 with an on-resistance bench, tests/cases/quad_sky130_min at the kit's
+smallest sizes); datasheet note docs/quad-sky130.md. Everything else of the plan is listed, a row
 each, in signoff/pending.
 
 ## The two commands
@@ -37,6 +38,7 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, dummies
     sibrf/primitives/    quad.py (switching quartet), ring.py (the tap ring the quad sits in)
     sibrf/sizing/        hand calculations (switch on-resistance)
+    sibrf/view.py        pictures of layouts for the docs (`make views`)
     tests/cases/         the project's test inputs: test instances (parameters, hand-written schematics)
     benches/sky130/      ngspice decks that signoff runs
     signoff/             configurations, equal copies of the locked limits, the pending list
