@@ -252,7 +252,7 @@ def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str 
 def build(params_path, out_gds) -> "db.Layout":
     prm = load_params(params_path)
     kit = kits.get(prm["kit"])
-    cell = make(kit, prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
+    make(kit, prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     kit.layout.write(str(out))

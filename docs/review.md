@@ -3,7 +3,7 @@
 One row for each finding of "Design review of the architecture (first round)" (R1 to R12) and each
 case of issue 8 (S1 to S3, see design_review.rst). A row is fixed only when the test or run in
 "shown by" exists and passes. Built so far: the SKY130 kit layer, the placer, the cross-quad
-switching quartet (quad) with its test instance and on-resistance bench on SKY130, and .ci/run.
+switching quartet (quad) with its two test instances and on-resistance bench on SKY130, and .ci/run.
 None of these shows any row below fixed, so each row names the part that will build it.
 
 | id | finding | status | shown by |
