@@ -19,6 +19,7 @@ SRC := $(shell find sibrf -name '*.py')
 all:
 	$(MAKE) venv
 	$(MAKE) sizing
+	$(MAKE) schematics benches
 	$(MAKE) signoff
 
 venv: $(VENV)/.done
@@ -47,7 +48,49 @@ tables:
 sizing: tables
 	for k in $(KITS); do $(PY) -m sibrf.spiral_model --kit $$k && $(PY) -m sibrf.sizing.upmixer --kit $$k || exit 1; done
 
-pytest: gds
+# SKY130 up-mixer schematics (xschem), sizes read from sizes.spice by designs/upmixer/sizes.tcl, netlisted
+# to build/schematic/sky130. A netlist with an unevaluated size or without its ports in order fails.
+SCHEM_DIR    := designs/upmixer/sky130
+SCHEM_OUT    := build/schematic/sky130
+SCHEM_HOME   := build/schematic/home
+SCHEM_SIZES  := $(SCHEM_DIR)/sizes.spice
+SCHEM_SPIRAL := $(SCHEM_DIR)/spiral.toml
+SCHEM_PORTS_upmixer_core := BBIP BBIN BBQP BBQN LOIP LOIN LOQP LOQN RFP RFN LP LN IBIAS VDD VSS
+SCHEM_PORTS_upmixer      := BBIP BBIN BBQP BBQN LOIP LOIN LOQP LOQN RFP RFN IBIAS VDD VSS
+.PHONY: schematics
+schematics: $(SCHEM_OUT)/upmixer_core.spice $(SCHEM_OUT)/upmixer.spice
+# --pipe keeps stderr open. Off a terminal xschem closes it, and the message of a missing size is lost.
+$(SCHEM_OUT)/%.spice: $(SCHEM_DIR)/%.sch $(wildcard $(SCHEM_DIR)/*.sch $(SCHEM_DIR)/*.sym) $(SCHEM_DIR)/xschemrc \
+		designs/upmixer/sizes.tcl $(SCHEM_SIZES) $(SCHEM_SPIRAL)
+	rm -rf $(SCHEM_HOME)/$* && mkdir -p $(SCHEM_HOME)/$* $(@D)
+	HOME=$(abspath $(SCHEM_HOME)/$*) SIBRF_SIZES=$(abspath $(SCHEM_SIZES)) SIBRF_SPIRAL=$(abspath $(SCHEM_SPIRAL)) \
+	  xschem -n -s -q -x --pipe --rcfile $(SCHEM_DIR)/xschemrc -o $(abspath $(@D)) -N $(@F).new $< </dev/null
+	@if grep -n tcleval $@.new; then echo "$@: unevaluated tcleval"; exit 1; fi
+	@if grep -n '?' $@.new | grep -v '^[0-9]*:\*'; then echo "$@: '?' in the netlist"; exit 1; fi
+	@for line in '.subckt $* $(SCHEM_PORTS_$*)' '.subckt upmixer_core $(SCHEM_PORTS_upmixer_core)'; do \
+	  grep -qxF "$$line" $@.new || { echo "$@: no '$$line'"; exit 1; }; \
+	done
+	mv $@.new $@
+
+# bench bodies (xschem testbenches) netlisted to includes. The subcircuits that xschem writes under
+# the testbench are cut: signoff gives the cell's netlist and CACE its DUT_path.
+BENCH_SRC  := benches/sky130
+BENCH_OUT  := build/benches/sky130
+BENCH_HOME := build/benches/home
+.PHONY: benches
+benches: $(BENCH_OUT)/conv_body.spice $(BENCH_OUT)/ac_body.spice
+$(BENCH_OUT)/%_body.spice: $(BENCH_SRC)/%.sch $(wildcard $(SCHEM_DIR)/*.sym) $(SCHEM_DIR)/xschemrc \
+		designs/upmixer/sizes.tcl $(SCHEM_SIZES) $(SCHEM_SPIRAL)
+	rm -rf $(BENCH_HOME)/$* && mkdir -p $(BENCH_HOME)/$* $(@D)
+	HOME=$(abspath $(BENCH_HOME)/$*) SIBRF_SIZES=$(abspath $(SCHEM_SIZES)) SIBRF_SPIRAL=$(abspath $(SCHEM_SPIRAL)) \
+	  xschem -n -s -q -x --pipe --rcfile $(SCHEM_DIR)/xschemrc --tcl 'set top_is_subckt 0' \
+	  -o $(abspath $(@D)) -N $*.full $< </dev/null
+	sed '/^\.subckt /,/^\.ends/d' $(@D)/$*.full > $@.new
+	@grep -q '^xdut .* upmixer_core$$' $@.new || { echo "$@: no xdut of upmixer_core"; exit 1; }
+	@if grep -n '^\.subckt' $@.new; then echo "$@: a subcircuit left"; exit 1; fi
+	mv $@.new $@
+
+pytest: gds schematics benches
 	$(PY) -m pytest -q
 
 # each configuration whole; a configuration that fails stops the target
@@ -63,6 +106,7 @@ pending:
 test:
 	$(MAKE) venv
 	$(MAKE) sizing
+	$(MAKE) schematics benches
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending

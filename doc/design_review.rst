@@ -4,10 +4,12 @@ Design review
 We keep one row for every fault found in the up-mixer's plan (sibrf: architecture). R1 to R12
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
-"Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+"Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
+runs. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
-test or run in its fifth column exists and passes. The up-mixer has its sizing and no schematic,
-layout or configuration yet, so no row is fixed.
+test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
+benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
+extracted core is not fixed yet.
 
 Severity A means that a signed-off figure or a gate would be wrong, or that CI would fail. B means
 that a figure would be misread by a stated margin, and C marks a cost or a lesser figure.
@@ -30,7 +32,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        schematic, bench, CACE and fft.
      - fft tests on a synthetic I cos - Q sin record (tone on bin k+1) and its swapped twin. The
        first schematic conv run reads the tone on bin k+1.
-     - sizing: fft tests on the synthetic records pass (tests/test_fft.py); the sizing's conv runs read the wanted tone on bin k+1 (gains 2 to 7 dB, image 33 to 98 dBc below); the schematic conv bench is not built
+     - fixed on SKY130's schematic: fft tests on the synthetic records pass (tests/test_fft.py); the schematic conv bench reads the wanted tone on bin k+1 at every corner (gains -0.50 to 5.06 dB, image 81 to 99 dBc below; doc/upmixer-sky130.md); SG13G2 not built
    * - R2
      - The SG13G2 LVS deck counts spiral turns as separate TopMetal2 pieces. A planar spiral
        extracts with nr_r = 1 and a d too large, so LVS fails on sizes.
@@ -46,7 +48,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - One bench body as an include, with two thin tops (signoff deck and CACE template).
      - A test that both tops include the same body. One CACE run and one signoff sim of the same
        bench agree at one point.
-     - not built yet
+     - SKY130: the signoff and CACE tops of conv, conv264 and ac include the same body (tests/test_bench_bodies.py); no CACE run yet
    * - R4
      - ``|Z|`` at the wanted tones is 67 to 115 ohm, not 50, so a design sized by R_L alone sits
        2.5 to 7 dB high. Halving R_L drops Channel 1 by only 1.7 to 2.4 dB, so load_r cannot fail
@@ -103,7 +105,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - Models loaded once, tones by alter. About 1 ns of guard per tone, maximum step about 4 ps,
        resampling onto a uniform grid, compared once with a 0.5 ps fixed-step run.
      - fft tests with an uneven-step synthetic record. The comparison with the 0.5 ps run.
-     - sizing: fft tests with an uneven-step record pass; the 4 ps against 0.5 ps comparison moved gains by at most 0.007 dB (doc/timing.md)
+     - fixed: fft tests with an uneven-step record pass; on SKY130's schematic the 0.5 ps fixed-step run moves the gains by at most 0.011 dB and HD3 by 0.04 dB (doc/upmixer-sky130.md)
    * - R11
      - 500 samples at 60 + 100 s are about 22 core-hours, 11 h on 2 cores, so the pending row
        never closes in one session (12.5 core-hours at T = 45 s, V4).
@@ -127,7 +129,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - Bench conv264 at 3 x fbb in tone runs of its own. Rows gain_264, flatness_264 and hd3_264
        at the corners.
      - Case 1 below. The conv264 rows on both kits.
-     - not built yet
+     - SKY130 schematic: conv264 runs its tones alone at 3 fbb; gain_264 -1.01 dB, flatness_264 0.99 dB and hd3_264 -35.26 dBc at their worst corners (doc/upmixer-sky130.md); open until the extracted core and SG13G2 run it
    * - S2
      - No load outside the block is stated. With 100 fF inside, the open output tilts 1.76 dB and
        passes. The driver's 100 fF input makes it 2.33 dB, past the 2 dB flatness limit.
@@ -135,14 +137,14 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - A rated load per side in section 5.1 and the datasheet, attached in the conv and ac benches
        and counted in the node-capacitance budget.
      - Case 2 below. The benches and the sizing note's budget with the rated load.
-     - sizing: rated load from the driver's input device, 64 fF (SKY130) and 121 fF (SG13G2) behind 1 pF, counted in the budget; the conv deck attaches it on both sides (tests/test_conv.py)
+     - SKY130 schematic: conv, conv264 and ac attach rated_load on both sides (tests/test_bench_bodies.py); ac reads abs Z at flo1 + fbb 79.39 against the budget's 79.7 ohm (doc/upmixer-sky130.md); SG13G2 not built
    * - S3
      - The plan both forbids and uses reset. In plain ngspice and CACE a reset draws a new die, so
        a 97 % die yield reads about 91 % against the 95 % row. The 9 s cost it gave is wrong.
      - B
      - Tones by alter of the LO sources only, with no reset and no alterparam.
      - Case 3 below. One mismatch run printing a quad switch's delvto, equal at every tone.
-     - not built yet
+     - fixed on SKY130's schematic: the conv body changes tones by alter only (tests/test_bench_bodies.py); benches/sky130/conv_probe.sp in plain ngspice prints delvto 3.196575e-03 V at all three tones (doc/upmixer-sky130.md)
    * - V1
      - The budget counted core-minutes, but switch_w's 40 samples run as a serial chain. At
        T = 45 s both kits need about 97 min of simulation on 2 cores. T <= 45 s allows about 100
@@ -159,7 +161,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - One rated-load subcircuit in every bench that drives RFP and RFN, held there by a test.
        conv264 is in section 6.
      - The test on the bench bodies.
-     - not built yet
+     - fixed on SKY130: every bench body holds one rated_load on RFP and one on RFN, and a body without one fails (tests/test_bench_bodies.py); SG13G2 not built
    * - V3
      - The 264 MHz rows were the project's own, and section 8 gave an unmet one no place on the
        pending list.
@@ -269,6 +271,24 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        safe operating area; re-budget mc500.
      - A safe-operating-area check (not built).
      - open
+   * - D1
+     - The sizing's netlist has no diffusion terms, and the kit's xschem symbols add ad, as, pd, ps,
+       nrd and nrs. On SKY130's schematic hd3_264 at ff_cold and 1.8 V read -30.11 dBc, 2.3 dB
+       worse than the sizing's netlist and 0.11 dB inside the row.
+     - B
+     - Figures come from the schematic's netlist. Modulation 0.45 and M1, M2 at L 0.5 um give
+       -35.26 dBc at 13.72 mA.
+     - The schematic run of doc/upmixer-sky130.md; doc/probes/sky130_choices.py for the variants.
+     - fixed on SKY130's schematic; 5.07 dB left on the expanded view
+   * - D2
+     - An ac bench with the LO at its zero crossing turns on all four switches of each quad, which
+       bridge RFP and RFN. |Z| at 10 MHz then reads 53.6 instead of 62.7 ohm (tt, the sizing's
+       netlist of the first choices), and the bandwidth changes with it.
+     - B
+     - The ac bench holds the LO at its peak on both paths, one switch of each pair on, and states
+       its reference (|Z| at 10 MHz).
+     - The ac bench (benches/sky130/ac.sch) and its datasheet section in doc/upmixer-sky130.md.
+     - fixed on SKY130's schematic
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

@@ -68,3 +68,37 @@ def test_case2_formula_fails_on_a_missing_or_garbled_log(tmp_path):
     g = tmp_path / "garbled.log"
     g.write_text("z0_3520 = not-a-number\n")
     assert run("case2_formula.py", g).returncode != 0
+
+
+def choices_probe():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("sky130_choices", PROBES / "sky130_choices.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def test_choices_probe_adds_diffusion_to_transistors_only():
+    m = choices_probe()
+    text = m.with_diffusion("XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1\n"
+                            "XR1 a b VSS sky130_fd_pr__res_high_po_2p85 l=3.95\n")
+    mos, res = text.splitlines()
+    assert mos.endswith("nrs='0.29 / W'") and "ad=" not in res
+
+
+def test_choices_probe_refuses_a_netlist_without_transistors():
+    import pytest
+    with pytest.raises(ValueError, match="no sky130 transistor"):
+        choices_probe().with_diffusion("XR1 a b VSS sky130_fd_pr__res_high_po_2p85 l=3.95\n")
+
+
+def test_choices_probe_takes_choices_and_refuses_unknown_or_garbled_ones():
+    import pytest
+    m = choices_probe()
+    c = m.choices(["modulation=0.4", "l_input=1"])
+    assert (c.modulation, c.l_input) == (0.4, 1.0)
+    for bad in (["modulus=0.4"], ["modulation="], ["modulation=half"]):
+        with pytest.raises(ValueError):
+            m.choices(bad)
+    r = run("sky130_choices.py", "conv264", "ff_cold", "modulus=0.4")
+    assert r.returncode == 1 and "no choice=value" in r.stderr

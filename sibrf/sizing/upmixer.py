@@ -155,7 +155,7 @@ class Choices:
 # SG13G2 at 1.08 V cannot hold M1 in saturation over a plain flipped follower (Vt of the mirror
 # under Vdsat of M1 plus the input swing), so its mirror gate hangs a follower's Vgs below M1's drain.
 CHOICES = {
-    "sky130": Choices(l_mirror=0.5, l_input=1.0, gm_id_switch=12.0, tune_extra=100e-15),
+    "sky130": Choices(l_mirror=0.5, l_input=0.5, gm_id_switch=12.0, tune_extra=100e-15, modulation=0.45),
     "sg13g2": Choices(l_mirror=0.5, l_input=0.5, l_source=0.5, gm_id_switch=12.0, gm_id_source=12.0,
                       gm_id_input=16.0, gm_id_mirror=12.0, level_shift=True, i_follow=0.54e-3, gm_id_follow=16.0,
                       tune_extra=150e-15, i_pk=0.9e-3),

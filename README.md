@@ -14,14 +14,19 @@ smallest sizes); datasheet note doc/quad-sky130.md. The up-mixer's sizing on bot
 tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
 (`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
 three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
-extracted view for timing (`sibrf.sizing.expand`); design note doc/upmixer-sizing.md. Everything
-else of the plan is listed, a row each, in signoff/pending.
+extracted view for timing (`sibrf.sizing.expand`); design note doc/upmixer-sizing.md. The up-mixer
+on SKY130 at schematic level: xschem schematics bound to sizes.spice (designs/upmixer/sky130), the
+conv, conv264 and ac benches as xschem testbenches with their signoff and CACE tops (benches/sky130),
+and its configuration signoff/upmixer-sky130.toml, which stays out of CI's whole run until the
+layout exists; after `make`, `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic`
+runs its benches on the schematic (datasheet note doc/upmixer-sky130.md). Everything else of the plan is listed, a row
+each, in signoff/pending.
 
 ## The two commands
 
 On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` set):
 
-    make          # set up the venv, write the sizing (tables, models, sizes), build every layout and netlist, run `signoff run` on every configuration
+    make          # set up the venv, write the sizing (tables, models, sizes), netlist the schematics and bench bodies, build every layout, run `signoff run` on every configuration
     make test     # the same, then pytest, then `signoff run` whole on every configuration; CI runs this
 
 `.ci/run` installs what it uses and calls `make test`.
@@ -45,10 +50,10 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
     sibrf/bench/         fft.py: the conv figures from a record
     sibrf/view.py        pictures of layouts for the docs (`make views`)
-    designs/             generated and committed: triode and gm/Id tables, spiral models, sizes.spice, hand figures
+    designs/             xschem schematics and symbols (upmixer/sky130), sizes.tcl binding them to sizes.spice; generated and committed: triode and gm/Id tables, spiral models, sizes.spice, hand figures
     tests/cases/         the project's test inputs: test instances (parameters, hand-written schematics)
-    benches/sky130/      ngspice decks that signoff runs
+    benches/sky130/      xschem testbenches (bench bodies), the thin signoff and CACE tops that include them, ngspice decks
     signoff/             configurations, equal copies of the locked limits, the pending list
-    doc/                 datasheets, design notes with hand calculations, the review table (design_review.rst), timings
+    doc/                 datasheets, design notes with hand calculations, the review table (design_review.rst), timings, probes
 
 build/ holds every generated layout, netlist and run, and is never committed.

@@ -43,17 +43,18 @@ probe that showed it is the static-LO run below.
 | choice | SKY130 | SG13G2 | why |
 |---|---|---|---|
 | signal current per side, i_pk | 1.0 mA | 0.9 mA | gain with 3 to 4 dB over the row at ss_hot; SG13G2 lower to hold 16 mA |
-| modulation i_pk / I_T | 0.5 | 0.5 | HD3 against carrier suppression (the dc offset current scales as 1 / modulation) |
+| modulation i_pk / I_T | 0.45 | 0.5 | HD3 against carrier suppression (the dc offset current scales as 1 / modulation); SKY130 lowered from 0.5 for hd3_264 on the schematic (doc/upmixer-sky130.md) |
 | mirror ratio k | 2 | 2 | k = 4 halves the converter's current but misses carrier suppression (share 0.82 to 0.90 on SG13G2) |
 | R | 300 ohm (2 x res_high_po 2p85 in parallel) | 333 ohm (2 x rsil 0.5 um in parallel) | k v_in,pk / i_pk |
 | converter | flipped follower | flipped follower with level shift | at 1.08 V the mirror's Vt is below M1's Vdsat plus the input swing |
 | gm/Id switch, input, mirror, source | 12, 10, 8, 6 | 12, 16, 12, 12 | SG13G2 spends inversion for headroom |
+| L of M1, M2 | 0.5 um | 0.5 um | SKY130 shortened from 1 um for a faster converter loop (hd3_264 on the schematic) |
 | LO common mode | vdd - 0.4 V (LO high at vdd) | vdd - 0.21 V | SKY130 a resistor-loaded LO buffer; SG13G2 puts S 50 mV above node A at tt |
-| baseband common mode | 1.190 V | 0.696 V | node A in the middle of its window at tt |
-| tuning MIM per side | 405 fF | 295 fF | flattest |Z| over the six tones in the worst corner, plus a calibration term |
+| baseband common mode | 1.225 V | 0.696 V | node A in the middle of its window at tt |
+| tuning MIM per side | 390 fF | 295 fF | flattest |Z| over the six tones in the worst corner, plus a calibration term |
 | compensation MIM per converter side | none | 2.14 pF | the two-pole loop's Q at 0.9 |
 | rated load per side | 64 fF | 121 fF | driver CS device at L min, gm 15 mS at gm/Id 10, behind 1 pF, 10 kohm bias |
-| bias | 200 uA | 180 uA | I1 / 5 |
+| bias | 222 uA | 180 uA | I1 / 5 |
 
 ### The load is tuned, not offset
 
@@ -81,20 +82,20 @@ From `python -m sibrf.sizing.upmixer --kit sky130` and `--kit sg13g2`:
 
 | row | limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain_ch1 (dB) | >= -3 | 2.53 | 0.69 | 4.53 | 1.24 | -0.43 | 3.07 |
-| gain_ch2 (dB) | >= -3 | 2.32 | 0.18 | 4.76 | 0.91 | -0.97 | 3.05 |
-| gain_ch3 (dB) | >= -3 | 1.79 | -0.53 | 4.54 | 0.26 | -1.72 | 2.55 |
+| gain_ch1 (dB) | >= -3 | 2.53 | 0.70 | 4.53 | 1.24 | -0.43 | 3.07 |
+| gain_ch2 (dB) | >= -3 | 2.32 | 0.19 | 4.76 | 0.91 | -0.97 | 3.05 |
+| gain_ch3 (dB) | >= -3 | 1.79 | -0.52 | 4.54 | 0.26 | -1.72 | 2.55 |
 | flatness (dB) | <= 2 | 0.74 | 1.22 | 0.23 | 0.97 | 1.29 | 0.52 |
-| gain_264 (dB) | >= -3 | 1.44 | -0.96 | 4.29 | 0.37 | -1.53 | 2.59 |
+| gain_264 (dB) | >= -3 | 1.44 | -0.94 | 4.29 | 0.37 | -1.53 | 2.59 |
 | flatness_264 (dB) | <= 2 | 0.94 | 1.34 | 0.36 | 1.17 | 1.42 | 0.82 |
-| hd3 (dBc) | <= -30 | -78.7 | -78.0 | -81.7 | -62.7 | -57.2 | -63.0 |
-| hd3_264 (dBc) | <= -30 | -77.4 | -83.2 | -68.9 | -89.6 | -54.4 | -65.3 |
-| supply_current (mA) | <= 16 | 12.48 | 12.46 | 12.55 | 13.50 | 13.47 | 13.54 |
-| carrier_suppression (share) | >= 0.95 | 0.991 | 0.997 | 0.968 | 0.986 | 0.996 | 0.950 |
+| hd3 (dBc) | <= -30 | -71.2 | -75.4 | -67.7 | -62.7 | -57.2 | -63.0 |
+| hd3_264 (dBc) | <= -30 | -64.5 | -56.2 | -57.6 | -89.6 | -54.4 | -65.3 |
+| supply_current (mA) | <= 16 | 13.86 | 13.84 | 13.93 | 13.50 | 13.47 | 13.54 |
+| carrier_suppression (share) | >= 0.95 | 0.977 | 0.989 | 0.943 | 0.986 | 0.996 | 0.950 |
 | sideband_rejection (share) | >= 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| carrier_suppression_3sigma (dBc) | >= 30, stretch | 29.5 | 30.4 | 28.2 | 29.2 | 30.3 | 27.6 |
-| sideband_rejection_3sigma (dBc) | >= 30, stretch | 36.5 | 36.9 | 35.7 | 36.0 | 36.6 | 35.1 |
-| bandwidth (GHz) | >= 6, stretch | 7.58 | 6.24 | 9.23 | 7.36 | 6.28 | 8.59 |
+| carrier_suppression_3sigma (dBc) | >= 30, stretch | 28.6 | 29.4 | 27.4 | 29.2 | 30.3 | 27.6 |
+| sideband_rejection_3sigma (dBc) | >= 30, stretch | 36.7 | 37.1 | 35.9 | 36.0 | 36.6 | 35.1 |
+| bandwidth (GHz) | >= 6, stretch | 7.58 | 6.25 | 9.23 | 7.36 | 6.28 | 8.59 |
 
 The bandwidth figure is the highest frequency where |Z| stays within 3 dB of its dc value
 (R_L and the spiral's dc resistance). Taken against the in-band peak it is lower: the review of
@@ -103,12 +104,12 @@ row. The datasheet of the ac bench must state which reference it uses.
 
 Margins to the limits, worst corner: gain 2.5 dB (SKY130) and 1.3 dB (SG13G2), both at ss_hot on
 Channel 3; flatness 0.66 and 0.58 dB, both in flatness_264 at ss_hot. The mismatch rows are judged at the typical corner, where the
-shares are 0.991 and 0.986. The hand model's HD3 is not trustworthy: it reads -57 to -90 dBc where
+shares are 0.977 and 0.986. The hand model's HD3 is not trustworthy: it reads -56 to -90 dBc where
 the transistor-level runs read -35 to -40 dBc (below). The hand gain at 264 MHz includes the
-converter's response, one pole at gm3 / C_X on SKY130 (1.27 to 1.74 GHz) and the two-pole loop on
+converter's response, one pole at gm3 / C_X on SKY130 (1.31 to 1.79 GHz) and the two-pole loop on
 SG13G2 (-3 dB at 0.69 to 0.99 GHz). The carrier_suppression_3sigma stretch row is out of reach at
-ff_cold on both kits by hand (28.2 and 27.6 dBc against 30), because the mirror's mismatch leaves
-about 1.2 % of dc offset current per path.
+ff_cold on both kits by hand (27.4 and 27.6 dBc against 30), because the mirror's mismatch leaves
+about 1.1 to 1.2 % of dc offset current per path.
 
 The supply current counts both paths' sources, tails and followers and the two reference branches,
 with the tails raised by the mirror's Vds error (M7 at S, M3 at A: +1 to +3 %).
@@ -120,10 +121,10 @@ rated load:
 
 | part, per side | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| switch drains, 4 per side (fF) | 137 | 149 | 124 | 259 | 263 | 257 |
+| switch drains, 4 per side (fF) | 152 | 165 | 138 | 259 | 263 | 257 |
 | rated load (fF) | 64 | 64 | 64 | 121 | 121 | 121 |
 | wiring estimate (fF) | 30 | 30 | 30 | 30 | 30 | 30 |
-| tuning MIM (fF) | 405 | 452 | 360 | 295 | 324 | 265 |
+| tuning MIM (fF) | 390 | 435 | 347 | 295 | 324 | 265 |
 | total at RFP (fF) | 636 | 694 | 579 | 705 | 738 | 673 |
 
 Behind R_L, at LP, the spiral adds its port capacitance (Cox 27.2 fF over Csub 5.2 fF on SKY130,
@@ -132,8 +133,8 @@ at 4 GHz (9.1 and 5.3 ohm at dc). |Z| per side:
 
 | abs Z (ohm) | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| flo1 + fbb | 79.7 | 73.6 | 85.2 | 75.7 | 71.2 | 80.4 |
-| flo2 + fbb | 77.8 | 69.4 | 87.5 | 72.9 | 66.9 | 80.2 |
+| flo1 + fbb | 79.7 | 73.7 | 85.2 | 75.7 | 71.2 | 80.4 |
+| flo2 + fbb | 77.8 | 69.4 | 87.4 | 72.9 | 66.9 | 80.2 |
 | flo3 + fbb | 73.2 | 64.0 | 85.3 | 67.7 | 61.3 | 75.7 |
 | flo1 + 3 fbb | 79.4 | 72.4 | 86.4 | 75.1 | 69.9 | 80.9 |
 | flo2 + 3 fbb | 76.5 | 67.7 | 87.2 | 71.4 | 65.1 | 79.1 |
@@ -146,11 +147,11 @@ its own worst instant of the baseband swing; the sizing fails any device under 5
 
 | device | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| source PMOS (MP1) | 0.712 / 0.292 | 0.692 / 0.324 | 0.727 / 0.251 | 0.315 / 0.166 | 0.264 / 0.189 | 0.356 / 0.140 |
-| input NMOS (M1) | 0.284 / 0.167 | 0.286 / 0.195 | 0.297 / 0.133 | 0.242 / 0.137 | 0.292 / 0.158 | 0.207 / 0.113 |
-| feedback NMOS (M3) | 0.344 / 0.227 | 0.344 / 0.274 | 0.338 / 0.174 | 0.285 / 0.181 | 0.269 / 0.210 | 0.296 / 0.149 |
-| output NMOS (M7) | 0.364 / 0.227 | 0.337 / 0.274 | 0.413 / 0.174 | 0.304 / 0.181 | 0.282 / 0.210 | 0.321 / 0.149 |
-| switch (M11) | 0.927 / 0.103 | 0.948 / 0.132 | 0.874 / 0.062 | 0.499 / 0.164 | 0.512 / 0.172 | 0.485 / 0.150 |
+| source PMOS (MP1) | 0.717 / 0.292 | 0.698 / 0.324 | 0.731 / 0.251 | 0.315 / 0.166 | 0.264 / 0.189 | 0.356 / 0.140 |
+| input NMOS (M1) | 0.286 / 0.159 | 0.292 / 0.192 | 0.296 / 0.123 | 0.242 / 0.137 | 0.292 / 0.158 | 0.207 / 0.113 |
+| feedback NMOS (M3) | 0.350 / 0.223 | 0.346 / 0.271 | 0.347 / 0.172 | 0.285 / 0.181 | 0.269 / 0.210 | 0.296 / 0.149 |
+| output NMOS (M7) | 0.364 / 0.223 | 0.337 / 0.271 | 0.413 / 0.172 | 0.304 / 0.181 | 0.282 / 0.210 | 0.321 / 0.149 |
+| switch (M11) | 0.901 / 0.103 | 0.918 / 0.132 | 0.851 / 0.062 | 0.499 / 0.164 | 0.512 / 0.172 | 0.485 / 0.150 |
 | follower (M5) | | | | 0.650 / 0.137 | 0.616 / 0.158 | 0.680 / 0.113 |
 | follower sink (M9) | | | | 0.341 / 0.222 | 0.359 / 0.263 | 0.329 / 0.180 |
 
@@ -167,18 +168,18 @@ factor; SG13G2 nmos 3.9 and pmos 2.2 mV um with its current-factor terms), at mi
 
 | part, sigma (%) | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| input pair (offset over 150 mV) | 0.22 | 0.22 | 0.22 | 0.29 | 0.29 | 0.29 |
-| source PMOS | 0.31 | 0.27 | 0.36 | 0.23 | 0.21 | 0.27 |
-| mirror M3:M7 | 0.86 | 0.75 | 1.04 | 0.96 | 0.82 | 1.19 |
-| switch pairs (crossing shift under the sine LO) | 0.44 | 0.44 | 0.44 | 0.32 | 0.32 | 0.32 |
-| all, one path | 1.04 | 0.94 | 1.21 | 1.08 | 0.95 | 1.29 |
-| conversion gain of a path | 0.93 | 0.88 | 1.02 | 0.98 | 0.91 | 1.10 |
+| input pair (offset over 150 mV) | 0.44 | 0.44 | 0.44 | 0.29 | 0.29 | 0.29 |
+| source PMOS | 0.32 | 0.29 | 0.38 | 0.23 | 0.21 | 0.27 |
+| mirror M3:M7 | 0.90 | 0.79 | 1.10 | 0.96 | 0.82 | 1.19 |
+| switch pairs (crossing shift under the sine LO) | 0.46 | 0.46 | 0.46 | 0.32 | 0.32 | 0.32 |
+| all, one path | 1.15 | 1.05 | 1.32 | 1.08 | 0.95 | 1.29 |
+| conversion gain of a path | 0.91 | 0.87 | 0.99 | 0.98 | 0.91 | 1.10 |
 
 Sideband rejection with ideal quadrature LO comes from the gain difference of the two paths (mirror
 ratio and R), and has room (share 1.000, 36 dBc at mean less 3 sigma).
 
 At the baseband edge the I and Q converters' poles may differ (V5). With the Q converter's poles
-8 % above the I converter's and 1 % gain mismatch, the hand figure falls from 45.1 to 40.9 dBc
+8 % above the I converter's and 1 % gain mismatch, the hand figure falls from 45.1 to 41.1 dBc
 (SKY130, tt) and from 42.9 to 33.8 dBc (SG13G2, tt; 31.7 dBc at ss_hot) between 88 and 264 MHz. The
 same calculation gives the plan's example (one pole at 250 MHz) as 36.6 and 30.1 dBc, as the plan
 states. SG13G2's slower converter spends most of the room, and conv264 runs no samples, so this
@@ -189,11 +190,15 @@ fall is seen only in the 40-sample conv264 run of the mc500 target.
 Halving R_L sharpens the tuned load's peak. At Channel 1 it raises |Z| rather than lowering it, by
 0.5 to 1.2 dB (SKY130) and 1.4 to 1.6 dB (SG13G2), against gain_ch1 margins of 3.7 to 7.5 dB and 2.6
 to 6.1 dB. So the load_r fault will not fail gain_ch1 at any corner. With R_L halved the hand
-flatness is 0.84, 0.51, 1.96 dB (SKY130) and 0.68, 0.67, 1.21 dB (SG13G2), under 2 dB, so
+flatness is 0.84, 0.50, 1.96 dB (SKY130) and 0.68, 0.67, 1.21 dB (SG13G2), under 2 dB, so
 load_r_flatness will not fail either by hand. Both are predicted misses, to be kept as listed misses
 when the faults are added, not mended by weakening the design.
 
 ## Comparisons
+
+The runs from here to the end of this note were made on SKY130's
+first choices (modulation 0.5, M1 and M2 at L 1 um), before the schematic's iteration. The runs
+on today's sizes, on the schematic's netlist, are in doc/upmixer-sky130.md.
 
 ### |Z| against an .ac run
 

@@ -3,34 +3,34 @@
 
 | device | role | L (um) | finger (um) | nf | units | W (um) | per block |
 |---|---|---|---|---|---|---|---|
-| M11..M18 | switch | 0.15 | 8.71 | 3 | 2 | 52.3 | 8 |
-| M1, M2 | input | 1 | 27.64 | 2 | 4 | 221.1 | 4 |
-| M3, M4 | mirror | 0.5 | 17.84 | 1 | 4 | 71.4 | 4 |
-| M7, M8 | output | 0.5 | 17.84 | 1 | 8 | 142.7 | 4 |
-| MP1, MP2 | source | 1 | 27.69 | 2 | 5 | 276.9 | 4 |
-| MPB | bias_p | 1 | 27.69 | 2 | 1 | 55.4 | 1 |
-| MNB, MNP | bias_n | 1 | 28.05 | 1 | 1 | 28.1 | 2 |
+| M11..M18 | switch | 0.15 | 9.68 | 3 | 2 | 58.1 | 8 |
+| M1, M2 | input | 0.5 | 31.25 | 1 | 4 | 125.0 | 4 |
+| M3, M4 | mirror | 0.5 | 19.82 | 1 | 4 | 79.3 | 4 |
+| M7, M8 | output | 0.5 | 19.82 | 1 | 8 | 158.6 | 4 |
+| MP1, MP2 | source | 1 | 30.77 | 2 | 5 | 307.7 | 4 |
+| MPB | bias_p | 1 | 30.77 | 2 | 1 | 61.5 | 1 |
+| MNB, MNP | bias_n | 1 | 31.17 | 1 | 1 | 31.2 | 2 |
 
-I_T = 2 mA per quad pair, I1 = 1 mA, i_ref = 200 uA, R = 300 ohm (2 x sky130_fd_pr__res_high_po_2p85 W 2.85 L 3.95 in parallel), R_L = 4 x sky130_fd_pr__res_high_po_5p73 W 5.73 L 2.22 in parallel, tuning MIM 405 fF (14.23 x 14.23 um) per side.
-Baseband common mode 1.190 V; LO common mode vdd - 0.4 V; rated load 64.2 fF per side (driver W = 52.8 um at L = 0.15 um behind 1 pF).
-Instances after extraction: 236 transistors (172 fingers, 64 dummy fingers), 20 resistors, 2 capacitors.
+I_T = 2.22 mA per quad pair, I1 = 1.11 mA, i_ref = 222 uA, R = 300 ohm (2 x sky130_fd_pr__res_high_po_2p85 W 2.85 L 3.95 in parallel), R_L = 4 x sky130_fd_pr__res_high_po_5p73 W 5.73 L 2.22 in parallel, tuning MIM 390 fF (13.96 x 13.96 um) per side.
+Baseband common mode 1.225 V; LO common mode vdd - 0.4 V; rated load 64.2 fF per side (driver W = 52.8 um at L = 0.15 um behind 1 pF).
+Instances after extraction: 212 transistors (156 fingers, 56 dummy fingers), 20 resistors, 2 capacitors.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain_ch1 (dB) | >= -3 | 2.53 | 0.69 | 4.53 |
-| gain_ch2 (dB) | >= -3 | 2.32 | 0.18 | 4.76 |
-| gain_ch3 (dB) | >= -3 | 1.79 | -0.53 | 4.54 |
+| gain_ch1 (dB) | >= -3 | 2.53 | 0.70 | 4.53 |
+| gain_ch2 (dB) | >= -3 | 2.32 | 0.19 | 4.76 |
+| gain_ch3 (dB) | >= -3 | 1.79 | -0.52 | 4.54 |
 | flatness (dB) | <= 2 | 0.74 | 1.22 | 0.23 |
-| gain_264, least (dB) | >= -3 | 1.44 | -0.96 | 4.29 |
+| gain_264, least (dB) | >= -3 | 1.44 | -0.94 | 4.29 |
 | flatness_264 (dB) | <= 2 | 0.94 | 1.34 | 0.36 |
-| hd3 (dBc) | <= -30 | -78.7 | -78.0 | -81.7 |
-| hd3_264 (dBc) | <= -30 | -77.4 | -83.2 | -68.9 |
-| supply_current (mA) | <= 16 | 12.48 | 12.46 | 12.55 |
-| carrier_suppression share | >= 0.95 | 0.9906 | 0.9966 | 0.9680 |
+| hd3 (dBc) | <= -30 | -71.2 | -75.4 | -67.7 |
+| hd3_264 (dBc) | <= -30 | -64.5 | -56.2 | -57.6 |
+| supply_current (mA) | <= 16 | 13.86 | 13.84 | 13.93 |
+| carrier_suppression share | >= 0.95 | 0.9772 | 0.9889 | 0.9431 |
 | sideband_rejection share | >= 0.95 | 1.0000 | 1.0000 | 1.0000 |
-| carrier_suppression_3sigma (dBc) | >= 30 (stretch) | 29.5 | 30.4 | 28.2 |
-| sideband_rejection_3sigma (dBc) | >= 30 (stretch) | 36.5 | 36.9 | 35.7 |
-| bandwidth (GHz) | >= 6 (stretch) | 7.58 | 6.24 | 9.23 |
+| carrier_suppression_3sigma (dBc) | >= 30 (stretch) | 28.6 | 29.4 | 27.4 |
+| sideband_rejection_3sigma (dBc) | >= 30 (stretch) | 36.7 | 37.1 | 35.9 |
+| bandwidth (GHz) | >= 6 (stretch) | 7.58 | 6.25 | 9.23 |
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -38,14 +38,14 @@ Instances after extraction: 236 transistors (172 fingers, 64 dummy fingers), 20 
 | R_L (ohm) | 50.1 | 57.0 | 42.7 |
 | node C per side (fF) | 636 | 694 | 579 |
 | switching efficiency | 0.991 | 0.989 | 0.994 |
-| tail over k I1 less one, at nominal supply | +0.010 | +0.007 | +0.018 |
-| converter -3 dB (MHz) | 1442 | 1268 | 1735 |
-| sideband rejection, Q poles 8 % high and 1 % gain, 88 MHz (dBc) | 45.1 | 44.8 | 45.3 |
-| the same at 264 MHz (dBc) | 40.9 | 40.1 | 41.9 |
+| tail over k I1 less one, at nominal supply | +0.010 | +0.007 | +0.017 |
+| converter -3 dB (MHz) | 1488 | 1308 | 1793 |
+| sideband rejection, Q poles 8 % high and 1 % gain, 88 MHz (dBc) | 45.1 | 44.9 | 45.4 |
+| the same at 264 MHz (dBc) | 41.1 | 40.3 | 42.1 |
 | load_r: gain_ch1 drop (dB) | -0.92 | -1.19 | -0.53 |
-| load_r: flatness (dB) | 0.84 | 0.51 | 1.96 |
-| abs Z at flo1 + fbb (ohm) | 79.7 | 73.6 | 85.2 |
-| abs Z at flo2 + fbb (ohm) | 77.8 | 69.4 | 87.5 |
+| load_r: flatness (dB) | 0.84 | 0.50 | 1.96 |
+| abs Z at flo1 + fbb (ohm) | 79.7 | 73.7 | 85.2 |
+| abs Z at flo2 + fbb (ohm) | 77.8 | 69.4 | 87.4 |
 | abs Z at flo3 + fbb (ohm) | 73.2 | 64.0 | 85.3 |
 | abs Z at flo1 + 3 fbb (ohm) | 79.4 | 72.4 | 86.4 |
 | abs Z at flo2 + 3 fbb (ohm) | 76.5 | 67.7 | 87.2 |
@@ -55,18 +55,18 @@ Headroom at the minimum supply (1.62 V), Vds against Vdsat (V):
 
 | device | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| source PMOS (MP1) | 0.712 / 0.292 | 0.692 / 0.324 | 0.727 / 0.251 |
-| input NMOS (M1) | 0.284 / 0.167 | 0.286 / 0.195 | 0.297 / 0.133 |
-| feedback NMOS (M3) | 0.344 / 0.227 | 0.344 / 0.274 | 0.338 / 0.174 |
-| output NMOS (M7) | 0.364 / 0.227 | 0.337 / 0.274 | 0.413 / 0.174 |
-| switch (M11) | 0.927 / 0.103 | 0.948 / 0.132 | 0.874 / 0.062 |
+| source PMOS (MP1) | 0.717 / 0.292 | 0.698 / 0.324 | 0.731 / 0.251 |
+| input NMOS (M1) | 0.286 / 0.159 | 0.292 / 0.192 | 0.296 / 0.123 |
+| feedback NMOS (M3) | 0.350 / 0.223 | 0.346 / 0.271 | 0.347 / 0.172 |
+| output NMOS (M7) | 0.364 / 0.223 | 0.337 / 0.271 | 0.413 / 0.172 |
+| switch (M11) | 0.901 / 0.103 | 0.918 / 0.132 | 0.851 / 0.062 |
 
 Mismatch, sigma of each part of a path's dc offset current over 2 i_pk (%):
 
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input pair | 0.22 | 0.22 | 0.22 |
-| source PMOS | 0.31 | 0.27 | 0.36 |
-| mirror M3:M7 | 0.86 | 0.75 | 1.04 |
-| switch pairs | 0.44 | 0.44 | 0.44 |
-| all | 1.04 | 0.94 | 1.21 |
+| input pair | 0.44 | 0.44 | 0.44 |
+| source PMOS | 0.32 | 0.29 | 0.38 |
+| mirror M3:M7 | 0.90 | 0.79 | 1.10 |
+| switch pairs | 0.46 | 0.46 | 0.46 |
+| all | 1.15 | 1.05 | 1.32 |
