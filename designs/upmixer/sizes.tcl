@@ -12,12 +12,16 @@ proc sizes_number {value} {
 
 # READING
 
-proc read_sizes {path} {
-  if {![file isfile $path]} {sizes_fail "no sizes file $path"}
+proc file_lines {path what} {
+  if {![file isfile $path]} {sizes_fail "no $what $path"}
   set f [open $path]
   set lines [split [read $f] \n]
   close $f
+  return $lines
+}
 
+proc read_sizes {path} {
+  set lines [file_lines $path "sizes file"]
   array unset ::sizes
   set n 0
   foreach line $lines {
@@ -36,11 +40,7 @@ proc read_sizes {path} {
 }
 
 proc read_spiral {path} {
-  if {![file isfile $path]} {sizes_fail "no spiral record $path"}
-  set f [open $path]
-  set lines [split [read $f] \n]
-  close $f
-
+  set lines [file_lines $path "spiral record"]
   array unset ::spiral
   set section ""
   set n 0

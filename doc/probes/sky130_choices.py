@@ -43,6 +43,7 @@ def main(argv=None) -> int:
     ap.add_argument("corner")
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--run", default="build/probes/sky130_choices")
+    ap.add_argument("--plain", action="store_true", help="the generator's netlist, without the diffusion terms")
     ap.add_argument("change", nargs="*")
     a = ap.parse_intermixed_args(argv)
     try:
@@ -50,7 +51,8 @@ def main(argv=None) -> int:
         folder = ROOT / a.run
         folder.mkdir(parents=True, exist_ok=True)
         core, sizes = folder / "core.spice", folder / "sizes.spice"
-        core.write_text(with_diffusion(upmixer.core_netlist(d)))
+        netlist = upmixer.core_netlist(d)
+        core.write_text(netlist if a.plain else with_diffusion(netlist))
         sizes.write_text(upmixer.sizes_spice(d))
         figures, _ = conv.run("sky130", core, sizes, ROOT / "designs/upmixer/sky130/spiral.spice",
                               a.corner, a.bench, folder=folder / "run", vdd=a.vdd)

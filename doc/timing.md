@@ -11,6 +11,7 @@ the fourth at the commit that added it.
 | `signoff run` whole (lock, drc, lvs, pex of two cells; spec with 20 samples; the fault quad_switch_w) | `signoff run signoff/primitives-sky130.toml` | 6.2 s wall, 15.7 s CPU, 411 MB | 11.9 s wall, 16.9 s CPU |
 | CI on a fresh clone with shared/ beside it, empty HOME | `git clone` to /tmp, `HOME=<empty> CI=true bash .ci/run` | 22.4 s wall (venv install, 79 tests, signoff, pending) | 33.5 s wall (`taskset -c 0,1`) |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the up-mixer sizing (tables, spiral models, sizes; 275 tests, two transistor-level conv runs among them) | the same | 72.5 s wall | not run |
+| CI on a fresh clone with shared/ beside it, empty HOME, with the SKY130 schematics and bench bodies (347 tests) | the same | 83.9 s wall | not run |
 | up-mixer schematics and bench bodies of SKY130 (xschem, 4 netlists) | `make schematics benches` (from an empty build/schematic and build/benches) | 0.6 s wall | not run |
 | up-mixer benches on SKY130's schematic: conv, conv264 and ac at three corners, conv at 40 samples (2026-12-23, after the sizing iteration of doc/upmixer-sky130.md) | `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic -j 8` | 49.8 s wall, 6.0 min CPU | not run |
 

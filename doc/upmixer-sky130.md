@@ -97,11 +97,25 @@ figure was 28.6 dBc (hand.md).
 In the same run each sample's gains vary by sigma 0.044 dB, HD3 by 0.23 dB and the supply current
 by 0.13 mA.
 
+The rows judge mismatch at tt only. Once, outside the rows, we drew the same 40 samples at the
+two other corners and 1.62 V (`signoff sim signoff/upmixer-sky130.toml conv --schematic --corner
+ss_hot,ff_cold -j 8`, 85 s wall):
+
+| corner | cs share | least cs_dbc | cs sigma (dB) | sbr share | least sbr_dbc |
+|---|---|---|---|---|---|
+| ss_hot, 1.62 V | 1.00 | 32.9 | 4.67 | 1.00 | 40.0 |
+| ff_cold, 1.62 V | 1.00 | 33.2 | 4.60 | 1.00 | 39.2 |
+
+The hand figure (hand.md) puts the carrier share at ff_cold at 0.943, under the 0.95 of the row,
+because its Rayleigh model takes the mirror's offset at 1.10 % of 2 i_pk there. The 40 samples
+read every die at 32.9 dBc or more at every corner. At a yield of 0.943, forty passing samples
+would come up with probability 0.943^40 = 0.095, so the hand model is likely pessimistic there. The
+500-sample run (the pending item sibrf:mc500) will settle it.
+
 ### One die at every tone
 
-`cd build/probe && ngspice -b ../../benches/sky130/conv_probe.sp` (conv_probe.sp copied there with
-the kit's spinit as .spiceinit) runs the conv body in plain ngspice with the mismatch switch on and
-seed 7. It prints the delvto of xquad_i's M11_0 after each tone: 3.196575e-03 V at all three. The
+`cd build/probe && ngspice -b ../../benches/sky130/conv_probe.sp`, with the kit's spinit copied to
+build/probe/.spiceinit, runs the conv body in plain ngspice with the mismatch switch on and seed 7. It prints the delvto of xquad_i's M11_0 after each tone: 3.196575e-03 V at all three. The
 alter of the LO sources keeps the die, which a reset in plain ngspice or CACE would not.
 
 ### Resampling against a fixed fine step
@@ -131,8 +145,9 @@ The ac bench reads |Z| per side at flo1 + fbb as 79.39 ohm at tt. The hand figur
 
 The first schematic run (`signoff sim ... conv conv264 ac --schematic`, modulation 0.5, L of M1
 and M2 at 1 um) met every row, but hd3_264 at ff_cold and 1.8 V read -30.11 dBc, 0.11 dB inside the
-limit. The sizing's own netlist read -32.40 dBc at the same point, so the kit symbols' diffusion
-terms cost 2.3 dB. At 264 MHz the converter's loop has less gain to linearise M1 with, and its
+limit. The sizing's own netlist read -32.40 dBc at the same point (`python
+doc/probes/sky130_choices.py conv264 ff_cold --vdd 1.8 --plain modulation=0.5 l_input=1`), so the
+kit symbols' diffusion terms cost 2.3 dB. At 264 MHz the converter's loop has less gain to linearise M1 with, and its
 node X carries the drain junctions that those terms add.
 
 We ran the choices with doc/probes/sky130_choices.py, which sizes the core with changed choices,
