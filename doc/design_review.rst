@@ -276,10 +276,12 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        nrd and nrs. On SKY130's schematic hd3_264 at ff_cold and 1.8 V read -30.11 dBc, 2.3 dB
        worse than the sizing's netlist and 0.11 dB inside the row.
      - B
-     - Figures come from the schematic's netlist. Modulation 0.45 and M1, M2 at L 0.5 um give
-       -35.26 dBc at 13.72 mA.
-     - The schematic run of doc/upmixer-sky130.md; doc/probes/sky130_choices.py for the variants.
-     - fixed on SKY130's schematic; 5.07 dB left on the expanded view
+     - The sizing generator writes the kit symbols' diffusion terms into its netlist, which now
+       simulates as the schematic does. Modulation 0.45 and M1, M2 at L 0.5 um give -35.26 dBc at
+       13.72 mA.
+     - The schematic run of doc/upmixer-sky130.md and the same figure from the sizing's netlist;
+       doc/probes/sky130_choices.py for the variants.
+     - fixed on SKY130's schematic; 5.06 dB left on the expanded view
    * - D2
      - An ac bench with the LO at its zero crossing turns on all four switches of each quad, which
        bridge RFP and RFN. |Z| at 10 MHz then reads 53.6 instead of 62.7 ohm (tt, the sizing's

@@ -78,20 +78,6 @@ def choices_probe():
     return m
 
 
-def test_choices_probe_adds_diffusion_to_transistors_only():
-    m = choices_probe()
-    text = m.with_diffusion("XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1\n"
-                            "XR1 a b VSS sky130_fd_pr__res_high_po_2p85 l=3.95\n")
-    mos, res = text.splitlines()
-    assert mos.endswith("nrs='0.29 / W'") and "ad=" not in res
-
-
-def test_choices_probe_refuses_a_netlist_without_transistors():
-    import pytest
-    with pytest.raises(ValueError, match="no sky130 transistor"):
-        choices_probe().with_diffusion("XR1 a b VSS sky130_fd_pr__res_high_po_2p85 l=3.95\n")
-
-
 def test_choices_probe_takes_choices_and_refuses_unknown_or_garbled_ones():
     import pytest
     m = choices_probe()

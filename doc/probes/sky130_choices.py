@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import re
 import sys
 from pathlib import Path
 
@@ -9,24 +8,10 @@ sys.path.insert(0, str(ROOT))
 
 from sibrf.sizing import conv, upmixer  # noqa: E402
 
-# the diffusion terms that the kit's xschem symbols put on every nfet_01v8 and pfet_01v8
-DIFFUSION = (" ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'"
-             " pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
-             " nrd='0.29 / W' nrs='0.29 / W'")
-MOS = re.compile(r"^X\S+ (\S+ ){4}sky130_fd_pr__[np]fet_01v8 L=\S+ W=\S+ nf=\d+$")
-
-
-def with_diffusion(netlist: str) -> str:
-    lines = netlist.splitlines()
-    out = [line + DIFFUSION if MOS.match(line) else line for line in lines]
-    if not any(MOS.match(line) for line in lines):
-        raise ValueError("no sky130 transistor line in the netlist")
-    return "\n".join(out) + "\n"
-
 
 def choices(pairs: list[str]) -> upmixer.Choices:
     base = upmixer.CHOICES["sky130"]
-    fields = {f.name: f.type for f in dataclasses.fields(base)}
+    fields = {f.name for f in dataclasses.fields(base)}
     changes = {}
     for pair in pairs:
         name, _, text = pair.partition("=")
@@ -43,7 +28,6 @@ def main(argv=None) -> int:
     ap.add_argument("corner")
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--run", default="build/probes/sky130_choices")
-    ap.add_argument("--plain", action="store_true", help="the generator's netlist, without the diffusion terms")
     ap.add_argument("change", nargs="*")
     a = ap.parse_intermixed_args(argv)
     try:
@@ -51,8 +35,7 @@ def main(argv=None) -> int:
         folder = ROOT / a.run
         folder.mkdir(parents=True, exist_ok=True)
         core, sizes = folder / "core.spice", folder / "sizes.spice"
-        netlist = upmixer.core_netlist(d)
-        core.write_text(netlist if a.plain else with_diffusion(netlist))
+        core.write_text(upmixer.core_netlist(d))
         sizes.write_text(upmixer.sizes_spice(d))
         figures, _ = conv.run("sky130", core, sizes, ROOT / "designs/upmixer/sky130/spiral.spice",
                               a.corner, a.bench, folder=folder / "run", vdd=a.vdd)

@@ -828,11 +828,19 @@ def instances(d: Design) -> list[tuple[str, str, str, str, str, Device]]:
     return out
 
 
+# the diffusion terms that the kit's xschem symbols write on every nfet_01v8 and pfet_01v8, so that
+# this netlist simulates as the schematic does
+SKY130_DIFFUSION = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                    "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                    "nrd='0.29 / W' nrs='0.29 / W'")
+
+
 def mos_line(kit: str, name: str, nodes: tuple, dev: Device) -> str:
     kd = kit_design(kit)
     model = kd.nfet if dev.kind == "nfet" else kd.pfet
     if kit == "sky130":
-        return f"X{name} {' '.join(nodes)} {model} L={dev.l:g} W={dev.nf * dev.finger:.6g} nf={dev.nf}"
+        return (f"X{name} {' '.join(nodes)} {model} L={dev.l:g} W={dev.nf * dev.finger:.6g} nf={dev.nf} "
+                f"{SKY130_DIFFUSION}")
     return f"X{name} {' '.join(nodes)} {model} w={dev.nf * dev.finger:.6g}u l={dev.l:g}u ng={dev.nf}"
 
 

@@ -197,7 +197,8 @@ when the faults are added, not mended by weakening the design.
 ## Comparisons
 
 The runs from here to the end of this note were made on SKY130's
-first choices (modulation 0.5, M1 and M2 at L 1 um), before the schematic's iteration. The runs
+first choices (modulation 0.5, M1 and M2 at L 1 um) and on its netlist of that time, without the kit
+symbols' diffusion terms, before the schematic's iteration. The runs
 on today's sizes, on the schematic's netlist, are in doc/upmixer-sky130.md.
 
 ### |Z| against an .ac run

@@ -27,9 +27,10 @@ schematic's netlist and compares it device by device with the sizing generator's
 (117 devices, no difference). `make schematics` writes build/schematic/sky130/upmixer_core.spice
 and upmixer.spice with the kit's xschemrc and an empty HOME.
 
-The kit's symbols add diffusion terms (ad, as, pd, ps, nrd, nrs) that the sizing's own netlist
-leaves out. They cost 2.3 dB of hd3_264 at ff_cold (below), so every figure here is taken from the
-schematic's netlist, never from the sizing's.
+The kit's symbols add diffusion terms (ad, as, pd, ps, nrd, nrs). They cost 2.3 dB of hd3_264 at
+ff_cold (below), so the sizing generator now writes the same terms into its own netlist, and
+`python -m sibrf.sizing.conv` on build/sizing/sky130/upmixer_core.spice reads the schematic's
+figures (hd3_264 -35.2591 dBc at ff_cold and 1.8 V in both).
 
 ## Benches
 
@@ -145,13 +146,14 @@ The ac bench reads |Z| per side at flo1 + fbb as 79.39 ohm at tt. The hand figur
 
 The first schematic run (`signoff sim ... conv conv264 ac --schematic`, modulation 0.5, L of M1
 and M2 at 1 um) met every row, but hd3_264 at ff_cold and 1.8 V read -30.11 dBc, 0.11 dB inside the
-limit. The sizing's own netlist read -32.40 dBc at the same point (`python
-doc/probes/sky130_choices.py conv264 ff_cold --vdd 1.8 --plain modulation=0.5 l_input=1`), so the
-kit symbols' diffusion terms cost 2.3 dB. At 264 MHz the converter's loop has less gain to linearise M1 with, and its
+limit. The sizing's own netlist, which then had no diffusion terms, read -32.40 dBc at the same
+point (`python doc/probes/sky130_choices.py conv264 ff_cold --vdd 1.8 --plain modulation=0.5
+l_input=1` at commit 8428775), so the kit symbols' diffusion terms cost 2.3 dB. At 264 MHz the converter's loop has less gain to linearise M1 with, and its
 node X carries the drain junctions that those terms add.
 
-We ran the choices with doc/probes/sky130_choices.py, which sizes the core with changed choices,
-adds the kit symbols' diffusion terms and runs the conv deck (`python doc/probes/sky130_choices.py
+We ran the choices with doc/probes/sky130_choices.py, which sizes the core with changed choices
+and runs the conv deck on the generator's netlist (at the time with the kit symbols' diffusion
+terms added by the probe, now by the generator; the figures are equal) (`python doc/probes/sky130_choices.py
 conv264 ff_cold --vdd 1.8 modulation=0.5 l_input=1`, and so on). Each line changes the choices of
 today's generator:
 
@@ -180,11 +182,11 @@ build/sizing/sky130/upmixer_core_x.spice` at the corner named:
 
 | figure | schematic | expected extracted | cost | margin left |
 |---|---|---|---|---|
-| gain_ch3, ss_hot (dB) | -0.50 | -1.25 | 0.75 | 1.75 |
+| gain_ch3, ss_hot (dB) | -0.50 | -1.27 | 0.77 | 1.73 |
 | flatness, ss_hot (dB) | 0.87 | 1.02 | 0.15 | 0.98 |
-| gain_264, ss_hot (dB) | -1.01 | -1.85 | 0.84 | 1.15 |
-| flatness_264, ss_hot (dB) | 0.99 | 1.11 | 0.12 | 0.89 |
-| hd3_264, ff_cold, 1.8 V (dBc) | -35.26 | -35.07 | 0.19 | 5.07 |
+| gain_264, ss_hot (dB) | -1.01 | -1.87 | 0.86 | 1.13 |
+| flatness_264, ss_hot (dB) | 0.99 | 1.12 | 0.13 | 0.88 |
+| hd3_264, ff_cold, 1.8 V (dBc) | -35.26 | -35.06 | 0.20 | 5.06 |
 
 The spirals are the lumped model in both views. Their own extracted wiring, the pads and the
 routing to them are not in the expanded view. The ac bench's bandwidth at ss_hot, 6.04 GHz, is on
@@ -204,3 +206,8 @@ Run once outside CI, conv on the schematic:
 
 Every crossing meets every row. Slow and cold at 1.62 V, where the quad's Ron bench reads highest,
 keeps 3.4 dB of gain margin.
+
+The ac bench at the two crossings of temperature and supply (`signoff sim ... ac --schematic
+--corner ss_hot --at temp=-40 --at vdd=1.62`, and ff_cold at 85 C): bandwidth 6.31 and 8.78 GHz,
+|Z| at flo1 + fbb 74.5 and 82.7 ohm. The ac bench was not run at the passive crossings, which
+signoff sim cannot set and the conv deck of `sibrf.sizing.conv` does not cover.
