@@ -9,10 +9,11 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
 # configurations that CI judges whole (signoff/NAME.toml)
-CONFIGS := primitives-sky130
-# test instances on SKY130 (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
+CONFIGS := primitives-sky130 primitives-sg13g2
+# test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
 SKY130_CELLS := quad_sky130 quad_sky130_min
-GDS := $(SKY130_CELLS:%=build/gds/%.gds)
+SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min
+GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 
 .PHONY: all venv gds views pytest signoff test pending clean
@@ -34,7 +35,7 @@ build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.quad $< --out $@
 
 # pictures for the docs (committed; made by sibrf.view from the built GDS)
-views: doc/quad_sky130.png
+views: doc/quad_sky130.png doc/quad_sg13g2.png
 doc/%.png: build/gds/%.gds
 	$(PY) -m sibrf.view $< $@
 

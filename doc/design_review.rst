@@ -210,7 +210,9 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - Count instances as the SG13G2 extraction really gives them (one per multi-finger device if
        it keeps ng), or change the converter; give switch_w at least 4 slots; rewrite the budget
        with the measured T. SKY130 fits (23 s at N = 236).
-     - doc/timing.md, section "The committed sizing"; the first SG13G2 extraction.
+     - doc/timing.md, section "The committed sizing". The first SG13G2 extraction (quad_sg13g2,
+       `signoff run signoff/primitives-sg13g2.toml`, doc/quad-sg13g2.md) gives one instance per
+       finger, 48 of w = 1 um for 12 units of ng = 4, so the expanded view's count of 1105 stands.
      - open: SG13G2 over budget
    * - W2
      - With the tuned load, halving R_L raises ``|Z|`` at Channel 1 (by 0.5 to 1.6 dB by hand), so
@@ -261,7 +263,9 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - C
      - Bias the bench at the block's operating point at the LO peak, or replace the Ron rows by an
        on-current or gm row at that point.
-     - The quad's datasheet rows (not changed here).
+     - The quad's datasheet rows (not changed here). The SG13G2 quad's bench takes the same form,
+       with the source at the sizing's S node at tt (doc/quad-sg13g2.md), so the point holds there
+       too.
      - open
    * - W8
      - SG13G2's LO high level is 0.19 V above vdd, 1.51 V at ff_cold, past the 1.32 V the corners
@@ -269,7 +273,8 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - C
      - Keep the LO high level at or below vdd and re-centre the common source, or check the kit's
        safe operating area; re-budget mc500.
-     - A safe-operating-area check (not built).
+     - A safe-operating-area check (not built). The SG13G2 quad's Ron bench puts its on-gate at
+       the same level, 1.51 V at ff_cold (doc/quad-sg13g2.md).
      - open
    * - D1
      - The sizing's netlist has no diffusion terms, and the kit's xschem symbols add ad, as, pd, ps,

@@ -24,7 +24,7 @@ def units(k, top):
     out = []
     for inst in top.each_inst():
         c = inst.cell
-        if not c.name.startswith("sibrf_nfet"):
+        if not c.name.startswith(f"sibrf_{k.NMOS}_"):
             continue
         b = c.bbox_per_layer(diff).transformed(inst.trans)
         out.append((b, c.name))
@@ -172,18 +172,18 @@ def devices(text):
         nets = tuple(t[1:5])
         if set(nets) == {"VSS"}:
             continue  # a dummy, shorted to VSS
-        kv = dict(x.split("=", 1) for x in t[6:] if "=" in x)
-        w_um = float(kv["W"])
-        out[(nets, t[5], float(kv["L"]))] += w_um
+        kv = {k.lower(): v.lower().removesuffix("u") for k, v in (x.split("=", 1) for x in t[6:] if "=" in x)}
+        w_um = float(kv["w"])
+        out[(nets, t[5], float(kv["l"]))] += w_um
     return out
 
 
-@pytest.mark.parametrize("case", ["quad_sky130", "quad_sky130_min"])
+@pytest.mark.parametrize("case", ["quad_sky130", "quad_sky130_min", "quad_sg13g2", "quad_sg13g2_min"])
 def test_schematic_matches_generator_netlist(case):
     d = CASE.parent / case
     prm = quad.load_params(d / "params.toml")
     sch = (d / f"{case}.spice").read_text()
-    gen = quad.netlist("sky130", prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
+    gen = quad.netlist(prm["kit"], prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
     a, b = devices(sch), devices(gen)
     assert set(a) == set(b)
     for key in a:
@@ -221,3 +221,53 @@ def test_narrow_gate_strip_refuses_crossing_stubs():
         quad.make(k, 150, 1, dict(WF), pattern="xBADCx/xABCDx")
     # with four fingers the strip passes both stubs apart
     quad.make(kits.get("sky130"), 150, 4, dict(WF), pattern="xBADCx/xABCDx")
+
+
+# ---- one generator, two kits
+def topology(kit_name, l_nm):
+    k = kits.get(kit_name)
+    top = quad.make(k, l_nm, 4, dict(WF))
+    slots = Counter((c, r, switch_of(c, r)) for c, r, _, _ in units(k, top))
+    labels = Counter()
+    for role in ("met1", "met2", "met3"):
+        for s in top.shapes(k.layer(role + ".label")).each():
+            if s.is_text():
+                labels[(s.text.string, role)] += 1
+    nets = [tuple(line.split()[:5]) for line in quad.netlist(kit_name, l_nm, 4, WF).splitlines()]
+    return slots, labels, nets
+
+
+def test_both_kits_draw_the_same_topology():
+    a = topology("sky130", 150)
+    b = topology("sg13g2", 130)
+    assert a[0] == b[0] and sum(a[0].values()) == 12
+    assert a[1] == b[1] and {n for n, _ in b[1]} == set(quad.PORTS)
+    assert a[2] == b[2] and len(b[2]) == 10
+
+
+def test_sg13g2_switches_share_one_centroid_and_ports_are_labelled():
+    k = kits.get("sg13g2")
+    top = quad.make(k, 130, 4, dict(WF, M13=500))
+    cs = centroids(k, top)
+    for sw in ("M12", "M13", "M14"):
+        assert cs[sw] == (pytest.approx(cs["M11"][0], abs=1.0), pytest.approx(cs["M11"][1], abs=1.0))
+    assert {c.name for c in k.layout.each_cell()} >= {"sibrf_sg13_lv_nmos_w500_l130_nf4"}
+
+
+def test_sg13g2_netlist_lines():
+    n = quad.netlist("sg13g2", 130, 4, dict(WF, M12=500), name="q").splitlines()
+    assert n[0] == ".subckt q LOP LON S1 S2 OUTP OUTN VSS"
+    assert n[1] == "XM11a OUTP LOP S1 VSS sg13_lv_nmos w=4u l=0.13u ng=4"
+    assert n[3] == "XM12a OUTN LON S1 VSS sg13_lv_nmos w=2u l=0.13u ng=4"
+
+
+def test_undrawable_sg13g2_width_raises_before_drawing():
+    k = kits.get("sg13g2")
+    with pytest.raises(ValueError, match="Cnt.a"):
+        quad.make(k, 130, 4, dict(WF, M14=295))
+    assert not any(c.name == "quad" for c in k.layout.each_cell())
+
+
+def test_netlist_of_nokit_fails():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        quad.netlist("nokit", 130, 4, WF)

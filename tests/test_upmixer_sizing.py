@@ -152,17 +152,19 @@ def test_core_netlist_has_no_multiplier_and_both_paths(designs):
             assert node in text
 
 
-def test_ron_bench_follows_the_sizing():
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_ron_bench_follows_the_sizing(kit):
     """The quad's Ron bench puts the on-gate at the LO's high level and the sources at the quad's
-    common source, as the SKY130 sizing sets them (within 50 mV at tt)."""
+    common source, as the kit's sizing sets them (within 50 mV at tt)."""
     from sibrf.sizing import switch
-    t = gmid.load("sky130")
-    d = upmixer.size("sky130", t)
-    vdd = upmixer.conditions("sky130")["vdd_nom"]
-    params = upmixer.conditions("sky130")["params"]
+    t = gmid.load(kit)
+    d = upmixer.size(kit, t)
+    vdd = upmixer.conditions(kit)["vdd_nom"]
+    params = upmixer.conditions(kit)["params"]
     nodes = upmixer.headroom(d, t, "tt", vdd, 0.0)[0]["nodes"]
-    assert switch.LO_HIGH_BELOW_VDD == pytest.approx(d.lo_cm_below_vdd - params["vlo_pk"])
-    assert vdd - switch.S_BELOW_VDD == pytest.approx(nodes["S"], abs=0.05)
+    k = switch.kit_sweep(kit)
+    assert k.lo_high_below_vdd == pytest.approx(d.lo_cm_below_vdd - params["vlo_pk"])
+    assert vdd - k.s_below_vdd == pytest.approx(nodes["S"], abs=0.05)
 
 
 # HAND FIGURES AGAINST A SECOND CALCULATION

@@ -17,8 +17,8 @@ def get(name: str, layout=None) -> Kit:
         from .sky130 import Sky130
         return Sky130(layout)
     if name == "sg13g2":
-        raise KitError("kit sg13g2 is not built yet (signoff/pending: primitives-sg13g2 rows); "
-                       "known and built: sky130")
+        from .sg13g2 import Sg13g2
+        return Sg13g2(layout)
     raise KitError(f"unknown kit {name!r}; sibrf knows {', '.join(KNOWN)}")
 
 

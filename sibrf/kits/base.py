@@ -53,6 +53,15 @@ class Kit:
     GRID = 1
     LAYERS: dict = {}
     RULES: dict = {}
+    MOS_KINDS: dict = {}    # transistor kind -> SPICE model
+    NMOS = ""               # kind of the kit's core nMOS, for mos()
+    TAP_METALS: tuple = ()  # metals a tap strip carries, lowest first, which a ring joins at its corners
+    # Metal stack, lowest first, and the cut between each pair: (lower, upper) -> (cut role, size
+    # rule, spacing rule, spacing rule of arrays over ARRAY_FREE by ARRAY_FREE cuts or None,
+    # enclosure rule below or None, enclosure rule above)
+    STACK: list = []
+    CUTS: dict = {}
+    ARRAY_FREE = 3
 
     def __init__(self, layout: "db.Layout | None" = None):
         if layout is None:
@@ -95,15 +104,76 @@ class Kit:
     def new_cell(self, name: str) -> "db.Cell":
         return self.layout.create_cell(name)
 
+    # ---- transistor requests, checked alike on every kit
+    def model(self, kind: str) -> str:
+        """The SPICE model of a transistor kind; KitError for a kind the kit does not have."""
+        if kind not in self.MOS_KINDS:
+            raise KitError(f"kit {self.NAME} has no transistor kind {kind!r}; known: {sorted(self.MOS_KINDS)}")
+        return self.MOS_KINDS[kind]
+
+    def check_mos(self, kind: str, w: int, l: int, nf: int) -> None:
+        """Raise KitError on a transistor the kit cannot draw: an unknown kind, no finger, a size off
+        the grid, a finger width under rule gate_w or a gate length under rule poly_w."""
+        self.model(kind)
+        require(isinstance(nf, int) and nf >= 1, "nf", f"nf = {nf}: at least one finger")
+        for v, rule, what in ((w, "gate_w", "finger width w"), (l, "poly_w", "gate length l")):
+            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
+            self.on_grid(v, what)
+            name, text = self.RULES[rule][1].split(":", 1)
+            require(v >= self.rule(rule), name, f"{what} = {v} nm is under {self.rule(rule)} nm:{text}")
+
     # ---- makers each kit provides
+    def n_implant(self, cell, box: "db.Box") -> None:  # pragma: no cover - abstract
+        """Draw what makes the diffusion inside `box` n+ (nMOS source and drain)."""
+        raise NotImplementedError
+
+    def spice_mos(self, name: str, d: str, g: str, s: str, b: str, kind: str, w: int, l: int,
+                  nf: int) -> str:  # pragma: no cover - abstract
+        """One SPICE instance line of the kit's transistor model, total width w and length l in nm."""
+        raise NotImplementedError
+
     def mos(self, kind: str, w: int, l: int, nf: int) -> Device:  # pragma: no cover - abstract
         raise NotImplementedError
 
     def tap(self, kind: str, w: int, h: int) -> Device:  # pragma: no cover - abstract
         raise NotImplementedError
 
-    def via_stack(self, bottom: str, top: str, w: int, h: int) -> Device:  # pragma: no cover
-        raise NotImplementedError
+    def via_stack(self, bottom: str, top: str, w: int, h: int) -> Device:
+        """Cuts from metal `bottom` up to `top` filling a w x h nm pad on every layer, each cut
+        enclosed on all sides by the larger of its two enclosures. Past ARRAY_FREE by ARRAY_FREE
+        cuts, the columns take the array spacing where the kit has one."""
+        st = self.STACK
+        if bottom not in st or top not in st or st.index(bottom) >= st.index(top):
+            raise KitError(f"kit {self.NAME} via_stack: {bottom!r} to {top!r} is not a climb of {st}")
+        self.on_grid(w, "via stack width")
+        self.on_grid(h, "via stack height")
+        key = ("via", bottom, top, w, h)
+        if key in self._cache:
+            return self._cache[key]
+        r = self.rule
+        plan = []
+        layers = st[st.index(bottom):st.index(top) + 1]
+        for lo, hi in zip(layers, layers[1:]):
+            cut, size, space, space_array, enc_lo, enc_hi = self.CUTS[(lo, hi)]
+            enc = max(r(enc_lo) if enc_lo else 0, r(enc_hi))
+            xs = fit_cuts(w, r(size), r(space), enc, self.GRID)
+            ys = fit_cuts(h, r(size), r(space), enc, self.GRID)
+            require(bool(xs) and bool(ys), self.RULES[enc_hi][1].split(":")[0],
+                    f"via stack {w} x {h} nm holds no {cut} between {lo} and {hi} "
+                    f"(cut {r(size)} nm, enclosure {enc} nm)")
+            if space_array and len(xs) > self.ARRAY_FREE and len(ys) > self.ARRAY_FREE:
+                xs = fit_cuts(w, r(size), r(space_array), enc, self.GRID)
+            plan.append((cut, r(size), xs, ys))
+        cell = self.new_cell(f"sibrf_via_{bottom}_{top}_{w}x{h}")
+        for m in layers:
+            self.box(cell, m, 0, 0, w, h)
+        for cut, size, xs, ys in plan:
+            for x in xs:
+                for y in ys:
+                    self.box(cell, cut, x, y, x + size, y + size)
+        dev = Device(cell, {m: [(m, db.Box(0, 0, w, h))] for m in layers}, {"w": w, "h": h})
+        self._cache[key] = dev
+        return dev
 
     def resistor(self, kind: str, w: int, l: int) -> Device:
         raise KitError(f"kit {self.NAME}: resistors are not built yet (signoff/pending: "

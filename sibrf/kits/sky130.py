@@ -9,7 +9,6 @@ the direction named in the comment.
 
 from __future__ import annotations
 
-from .._db import db
 from .base import Device, Kit, KitError, fit_cuts, require
 
 # GDS layer/datatype by role (SKY130 PDK documentation, "GDS Layers Information").
@@ -96,13 +95,12 @@ RULES = {
     "nwell_tap_enc": (180, "nwell.5: min enclosure of n-tap by nwell"),
 }
 
-# Metal stack from li upwards: (metal, cut above it, cut size, cut spacing,
-#                               enclosure below, enclosure above) -- the larger one-direction values.
+# Metal stack from li upwards and its cuts (Kit.CUTS), with the larger one-direction enclosures.
 STACK = ["li", "met1", "met2", "met3"]
 CUTS = {
-    ("li", "met1"): ("mcon", "mcon", "mcon_s", 0, "m1_mcon_enc1"),
-    ("met1", "met2"): ("via", "via", "via_s", "m1_via_enc1", "m2_via_enc1"),
-    ("met2", "met3"): ("via2", "via2", "via2_s", "m2_via2_enc1", "m3_via2_enc"),
+    ("li", "met1"): ("mcon", "mcon", "mcon_s", None, None, "m1_mcon_enc1"),
+    ("met1", "met2"): ("via", "via", "via_s", None, "m1_via_enc1", "m2_via_enc1"),
+    ("met2", "met3"): ("via2", "via2", "via2_s", None, "m2_via2_enc1", "m3_via2_enc"),
 }
 
 MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8"}
@@ -115,6 +113,10 @@ class Sky130(Kit):
     LAYERS = LAYERS
     RULES = RULES
     MOS_KINDS = MOS_KINDS
+    NMOS = "nfet_01v8"
+    TAP_METALS = ("li", "met1")
+    STACK = STACK
+    CUTS = CUTS
 
     # gap kept between a diff licon column and the gate (>= licon.11)
     SG = 75
@@ -125,6 +127,17 @@ class Sky130(Kit):
     def _rule_text(self, name):
         return self.RULES[name][1]
 
+    # ------------------------------------------------------------------ implants and netlist
+    def n_implant(self, cell, box) -> None:
+        """nsdm over the box, grown by its enclosure of diff."""
+        e = self.r("sdm_enc")
+        self.box(cell, "nsdm", box.left - e, box.bottom - e, box.right + e, box.top + e)
+
+    def spice_mos(self, name: str, d: str, g: str, s: str, b: str, kind: str, w: int, l: int,
+                  nf: int) -> str:
+        """One instance line: total width W and length L in um, nf fingers."""
+        return f"X{name} {d} {g} {s} {b} {self.model(kind)} L={l / 1000:g} W={w / 1000:g} nf={nf}"
+
     # ------------------------------------------------------------------ transistor
     def mos(self, kind: str, w: int, l: int, nf: int) -> Device:
         """A multi-finger transistor: nf gates of length l over one diffusion of finger width w.
@@ -134,14 +147,7 @@ class Sky130(Kit):
         strip (terminal 'g'). Each source and drain column carries li and a met1 column
         (terminals 's' and 'd'), which the primitive extends to its buses.
         """
-        if kind not in MOS_KINDS:
-            raise KitError(f"kit sky130 has no transistor kind {kind!r}; known: {sorted(MOS_KINDS)}")
-        require(isinstance(nf, int) and nf >= 1, "nf", f"nf = {nf}: at least one finger")
-        for v, what in ((w, "finger width w"), (l, "gate length l")):
-            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
-            self.on_grid(v, what)
-        require(w >= self.r("gate_w"), "difftap.2", f"finger width w = {w} nm is under 420 nm")
-        require(l >= self.r("poly_w"), "poly.1a", f"gate length l = {l} nm is under 150 nm")
+        self.check_mos(kind, w, l, nf)
         key = ("mos", kind, w, l, nf)
         if key in self._cache:
             return self._cache[key]
@@ -247,39 +253,5 @@ class Sky130(Kit):
         m = rect(la0 + mc[0] - r("m1_mcon_enc1"), la0 + mc[-1] + r("mcon") + r("m1_mcon_enc1"),
                  across - r("m1_mcon_enc"), across + lic + r("m1_mcon_enc"), "met1")
         dev = Device(cell, {"tap": [("met1", m)]}, {"kind": kind, "w": w, "h": h})
-        self._cache[key] = dev
-        return dev
-
-    # ------------------------------------------------------------------ via stack
-    def via_stack(self, bottom: str, top: str, w: int, h: int) -> Device:
-        """Cuts from metal `bottom` up to `top` (li, met1, met2, met3) filling a w x h nm pad on
-        every layer, each cut enclosed on all sides by the larger (one-direction) enclosure."""
-        if bottom not in STACK or top not in STACK or STACK.index(bottom) >= STACK.index(top):
-            raise KitError(f"kit sky130 via_stack: {bottom!r} to {top!r} is not a climb of {STACK}")
-        self.on_grid(w, "via stack width")
-        self.on_grid(h, "via stack height")
-        key = ("via", bottom, top, w, h)
-        if key in self._cache:
-            return self._cache[key]
-        r = self.r
-        plan = []
-        layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
-        for lo, hi in zip(layers, layers[1:]):
-            cut, size, space, enc_lo, enc_hi = CUTS[(lo, hi)]
-            enc = max(r(enc_lo) if enc_lo else 0, r(enc_hi))
-            xs = fit_cuts(w, r(size), r(space), enc, self.GRID)
-            ys = fit_cuts(h, r(size), r(space), enc, self.GRID)
-            require(bool(xs) and bool(ys), RULES[enc_hi][1].split(":")[0],
-                    f"via stack {w} x {h} nm holds no {cut} between {lo} and {hi} "
-                    f"(cut {r(size)} nm, enclosure {enc} nm)")
-            plan.append((cut, r(size), xs, ys))
-        cell = self.new_cell(f"sibrf_via_{bottom}_{top}_{w}x{h}")
-        for m in layers:
-            self.box(cell, m, 0, 0, w, h)
-        for cut, size, xs, ys in plan:
-            for x in xs:
-                for y in ys:
-                    self.box(cell, cut, x, y, x + size, y + size)
-        dev = Device(cell, {m: [(m, db.Box(0, 0, w, h))] for m in layers}, {"w": w, "h": h})
         self._cache[key] = dev
         return dev

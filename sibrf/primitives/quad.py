@@ -121,7 +121,7 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
     rows = _check(pattern, units)
     widths = unit_widths(wf, pattern)
     # make (and so check) every unit device first
-    devs = [[kit.mos("nfet_01v8", w, l, nf) for w in row] for row in widths]
+    devs = [[kit.mos(kit.NMOS, w, l, nf) for w in row] for row in widths]
     wd = devs[0][0].params["width"]
     pitch = wd + kit.rule("diff_s")
     ncol = len(rows[0])
@@ -172,9 +172,9 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
 
     for r, row in enumerate(rows):
         upper = r == 1
-        # one implant over the whole row, so the units' own implants leave no gap under nsd.2
-        se = kit.rule("sdm_enc")
-        box("nsdm", -se, -se, xa + se, max(widths[r]) + se, upper)
+        # one implant over the whole row, so the units' own implants leave no gap between them
+        y0, y1 = (mirror_y(max(widths[r])), mirror_y(0)) if upper else (0, max(widths[r]))
+        kit.n_implant(top, db.Box(0, y0, xa, y1))
         for c, ch in enumerate(row):
             dev = devs[r][c]
             x = c * pitch
@@ -238,13 +238,11 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
 def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str = "quad") -> str:
     """The SPICE that the layout must match, from the same parameters (one instance per unit;
     the dummies, shorted to VSS, are left out)."""
-    if kit_name != "sky130":
-        raise KitError(f"quad netlist: kit {kit_name!r} is not built yet; built: sky130")
+    kit = kits.get(kit_name)
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for sw, (d, g, s) in NETS.items():
         for u in range(units):
-            lines.append(f"X{sw}{'abcdefgh'[u]} {d} {g} {s} VSS sky130_fd_pr__nfet_01v8 "
-                         f"L={l / 1000:g} W={wf[sw] * nf / 1000:g} nf={nf}")
+            lines.append(kit.spice_mos(f"{sw}{'abcdefgh'[u]}", d, g, s, "VSS", kit.NMOS, wf[sw] * nf, l, nf))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

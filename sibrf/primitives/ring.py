@@ -1,4 +1,4 @@
-"""A closed tap ring around a box: four tap strips of the kit, joined at the corners in li and met1.
+"""A closed tap ring around a box: four tap strips of the kit, joined at the corners in their metals.
 
 This is the ring that the quad's test instance sits in. The ring primitive of the plan (second
 ring, n-well rings, its own test instance and the ring check) is not built yet: signoff/pending
@@ -29,13 +29,11 @@ def draw(kit, cell, kind: str, inner: "db.Box", width: int = 410):
     for dev, t in placed:
         cell.insert(db.CellInstArray(dev.cell.cell_index(), t))
         m1.append(dev.boxes("tap", "met1")[0].transformed(t))
-    # the strips' own li and met1 stop short of their ends: join each side strip's li and met1 to
-    # the bottom and top strips' over its whole height
-    li_h = _shapes(kit, horiz.cell, "li")[0]
-    li_v = _shapes(kit, vert.cell, "li")[0]
-    m1_h, m1_v = horiz.boxes("tap", "met1")[0], vert.boxes("tap", "met1")[0]
+    # the strips' own metals stop short of their ends: join each side strip's metals to the bottom
+    # and top strips' over its whole height
+    metals = [(_shapes(kit, horiz.cell, m)[0], _shapes(kit, vert.cell, m)[0], m) for m in kit.TAP_METALS]
     for side in (placed[2][1], placed[3][1]):
-        for hb, vb, role in ((li_h, li_v, "li"), (m1_h, m1_v, "met1")):
+        for hb, vb, role in metals:
             lo = hb.transformed(placed[0][1])
             hi = hb.transformed(placed[1][1])
             v = vb.transformed(side)

@@ -1,0 +1,222 @@
+"""SG13G2 (ihp-sg13g2): layers, rules and device drawing, directly in klayout.db.
+
+The transistors are drawn here from the rules, not taken from the kit's SG13_dev PCells. The PCells
+load only inside `klayout -zz`, while sibrf's primitives, tests and sizing run in any Python with
+klayout.db. Drawing them also gives both kits one terminal geometry (source and drain columns in
+Metal1, the gates joined in a contacted poly bar above the diffusion), which the primitives route
+without knowing the kit. What the kit's extraction needs is only this: Activ crossed by GatPoly,
+outside pSD, NWell and ThickGateOx, is an sg13_lv_nmos.
+
+Each rule is a number in nm (or nm^2 for areas) with the name and section that the "SG13G2 Layout
+Rules" give it. Where a rule has an endcap variant (M1.c1, V1.c1, M2.c1, V2.c1, M3.c1), the drawing
+meets the endcap value on every side.
+"""
+
+from __future__ import annotations
+
+from .base import Device, Kit, KitError, fit_cuts, require
+
+# GDS layer/datatype by role (the kit's layer map, sg13g2.map, and its KLayout layer properties).
+LAYERS = {
+    "nwell": (31, 0),
+    "diff": (1, 0),      # Activ
+    "tap": (1, 0),       # Activ; p+ where pSD covers it
+    "psd": (14, 0),
+    "poly": (5, 0),      # GatPoly
+    "cont": (6, 0),
+    "met1": (8, 0),
+    "met1.pin": (8, 2),
+    "met1.label": (8, 25),
+    "via": (19, 0),      # Via1
+    "met2": (10, 0),
+    "met2.pin": (10, 2),
+    "met2.label": (10, 25),
+    "via2": (29, 0),
+    "met3": (30, 0),
+    "met3.pin": (30, 2),
+    "met3.label": (30, 25),
+    "boundary": (189, 4),
+}
+
+# name -> (value, rule); lengths in nm, areas in nm^2.
+RULES = {
+    "grid": (5, "grid: manufacturing grid 0.005 um"),
+    "diff_w": (150, "Act.a: min Activ width (5.5)"),
+    "gate_w": (300, "Cnt.a + 2 Cnt.c: the narrowest finger that holds a contact (5.14)"),
+    "diff_s": (210, "Act.b: min Activ space or notch (5.5)"),
+    "diff_ext": (230, "Act.c: min Activ drain/source extension (5.5)"),
+    "poly_w": (130, "Gat.a1: min GatPoly width for the channel length of the 1.2 V NFET (5.8)"),
+    "poly_s": (180, "Gat.b: min GatPoly space or notch (5.8)"),
+    "poly_endcap": (180, "Gat.c: min GatPoly extension over Activ, end cap (5.8)"),
+    "poly_diff_s": (70, "Gat.d: min GatPoly space to Activ (5.8)"),
+    "cont": (160, "Cnt.a: Cont width, min and max (5.14)"),
+    "cont_s": (180, "Cnt.b: min Cont space (5.14)"),
+    "cont_diff_enc": (70, "Cnt.c: min Activ enclosure of Cont (5.14)"),
+    "cont_poly_enc": (70, "Cnt.d: min GatPoly enclosure of Cont (5.14)"),
+    "polycont_diff_s": (140, "Cnt.e: min Cont on GatPoly space to Activ (5.14)"),
+    "cont_gate_s": (110, "Cnt.f: min Cont on Activ space to GatPoly (5.14)"),
+    "psd_cont_enc": (90, "Cnt.g2: min pSD overlap of Cont on pSD-Activ (5.14)"),
+    "psd_w": (310, "pSD.a: min pSD width (5.10)"),
+    "psd_enc": (30, "pSD.c1: min pSD enclosure of P+Activ in PWell (5.10)"),
+    "nwell_w": (620, "NW.a: min NWell width (5.1)"),
+    "nwell_tap_enc": (240, "NW.e: min NWell enclosure of an NWell tie in N+Activ (5.1)"),
+    "m1_w": (160, "M1.a: min Metal1 width (5.16)"),
+    "m1_s": (180, "M1.b: min Metal1 space or notch (5.16)"),
+    "m1_s_wide": (220, "M1.e: min Metal1 space where a line is wider than 0.3 um over 1 um (5.16)"),
+    "m1_cont_enc1": (50, "M1.c1: min Metal1 endcap enclosure of Cont (5.16)"),
+    "m1_area": (90000, "M1.d: min Metal1 area, nm^2 (5.16)"),
+    "via": (190, "V1.a: Via1 width, min and max (5.19)"),
+    "via_s": (220, "V1.b: min Via1 space (5.19)"),
+    "via_s_array": (290, "V1.b1: min Via1 space in an array of more than 3 by 3, one direction (5.19)"),
+    "m1_via_enc1": (50, "V1.c1: min Metal1 endcap enclosure of Via1 (5.19)"),
+    "m2_w": (200, "M2.a: min Metal2 width (5.17)"),
+    "m2_s": (210, "M2.b: min Metal2 space or notch (5.17)"),
+    "m2_via_enc1": (50, "M2.c1: min Metal2 endcap enclosure of Via1 (5.17)"),
+    "m2_area": (144000, "M2.d: min Metal2 area, nm^2 (5.17)"),
+    "via2": (190, "V2.a: Via2 width, min and max (5.20)"),
+    "via2_s": (220, "V2.b: min Via2 space (5.20)"),
+    "via2_s_array": (290, "V2.b1: min Via2 space in an array of more than 3 by 3, one direction (5.20)"),
+    "m2_via2_enc1": (50, "V2.c1: min Metal2 endcap enclosure of Via2 (5.20)"),
+    "m3_w": (200, "M3.a: min Metal3 width (5.17)"),
+    "m3_s": (210, "M3.b: min Metal3 space or notch (5.17)"),
+    "m3_via2_enc1": (50, "M3.c1: min Metal3 endcap enclosure of Via2 (5.17)"),
+    "m3_area": (144000, "M3.d: min Metal3 area, nm^2 (5.17)"),
+}
+
+# Metal stack from Metal1 upwards and its cuts (Kit.CUTS). V1.b1 and V2.b1 ask the wider spacing
+# only past 3 by 3 cuts (Kit.ARRAY_FREE).
+STACK = ["met1", "met2", "met3"]
+CUTS = {
+    ("met1", "met2"): ("via", "via", "via_s", "via_s_array", "m1_via_enc1", "m2_via_enc1"),
+    ("met2", "met3"): ("via2", "via2", "via2_s", "via2_s_array", "m2_via2_enc1", "m3_via2_enc1"),
+}
+
+MOS_KINDS = {"sg13_lv_nmos": "sg13_lv_nmos"}
+TAP_KINDS = ("ptap", "ntap")
+
+
+class Sg13g2(Kit):
+    NAME = "sg13g2"
+    GRID = 5
+    LAYERS = LAYERS
+    RULES = RULES
+    MOS_KINDS = MOS_KINDS
+    NMOS = "sg13_lv_nmos"
+    TAP_METALS = ("met1",)
+    STACK = STACK
+    CUTS = CUTS
+
+    M1_COLUMN = 260  # source and drain columns: a Via1 of the primitive fits with its endcap on each side
+
+    def r(self, name):
+        return self.RULES[name][0]
+
+    # ------------------------------------------------------------------ implants and netlist
+    def n_implant(self, cell, box) -> None:
+        """N+ is wherever pSD is not: an nMOS row needs no implant shape."""
+
+    def spice_mos(self, name: str, d: str, g: str, s: str, b: str, kind: str, w: int, l: int,
+                  nf: int) -> str:
+        """One instance line: total width w and length l in nm, nf gates (the model's w and ng)."""
+        return f"X{name} {d} {g} {s} {b} {self.model(kind)} w={w / 1000:g}u l={l / 1000:g}u ng={nf}"
+
+    # ------------------------------------------------------------------ transistor
+    def mos(self, kind: str, w: int, l: int, nf: int) -> Device:
+        """A multi-finger transistor: nf gates of length l over one Activ of finger width w.
+
+        Activ bottom at y = 0, left at x = 0. Contact columns alternate source, drain, source...
+        (column 0 is a source), each under a Metal1 column (terminals 's' and 'd'), which the
+        primitive extends to its buses. The gates join in a GatPoly bar above the Activ, contacted
+        to a Metal1 strip (terminal 'g').
+        """
+        self.check_mos(kind, w, l, nf)
+        key = ("mos", kind, w, l, nf)
+        if key in self._cache:
+            return self._cache[key]
+        r = self.r
+        cont, sg, e1 = r("cont"), r("cont_gate_s"), r("cont_diff_enc")
+        pitch = cont + 2 * sg + l
+        cell = self.new_cell(f"sibrf_{kind}_w{w}_l{l}_nf{nf}")
+        wd = 2 * e1 + cont + nf * pitch
+        diff = self.box(cell, "diff", 0, 0, wd, w)
+
+        # source and drain columns
+        ys = fit_cuts(w, cont, r("cont_s"), r("cont_diff_enc"), self.GRID)
+        c_bot, c_top = ys[0], ys[-1] + cont
+        enc = r("m1_cont_enc1")
+        m1w = self.M1_COLUMN
+        mb, mt = c_bot - enc, c_top + enc
+        hmin = -(-r("m1_area") // m1w)
+        if mt - mb < hmin:
+            mb = mt - -(-hmin // self.GRID) * self.GRID
+        s_cols, d_cols = [], []
+        for i in range(nf + 1):
+            x0 = e1 + i * pitch
+            for y in ys:
+                self.box(cell, "cont", x0, y, x0 + cont, y + cont)
+            xc = x0 + cont // 2
+            col = self.box(cell, "met1", xc - m1w // 2, mb, xc + m1w // 2, mt)
+            (s_cols if i % 2 == 0 else d_cols).append(("met1", col))
+
+        # gates and the contacted bar above the Activ
+        gx = [e1 + cont + sg + j * pitch for j in range(nf)]
+        pe = r("cont_poly_enc")
+        bar_b = w + r("poly_endcap")  # poly contacts at w + 250 >= Cnt.e (140) from Activ
+        bar_t = bar_b + cont + 2 * pe
+        for x in gx:
+            self.box(cell, "poly", x, -r("poly_endcap"), x + l, bar_t)
+        cx = wd // 2
+        bx0, bx1 = min(gx[0], cx - cont // 2 - pe), max(gx[-1] + l, cx + cont // 2 + pe)
+        bx0, bx1 = bx0 // self.GRID * self.GRID, -(-bx1 // self.GRID) * self.GRID
+        self.box(cell, "poly", bx0, bar_b, bx1, bar_t)
+        gxs = fit_cuts(bx1 - bx0, cont, r("cont_s"), pe, self.GRID)
+        cy = bar_b + pe
+        for x in gxs:
+            self.box(cell, "cont", bx0 + x, cy, bx0 + x + cont, cy + cont)
+        gm = self.box(cell, "met1", bx0 + gxs[0] - enc, cy - enc, bx0 + gxs[-1] + cont + enc, cy + cont + enc)
+        dev = Device(cell, {"s": s_cols, "d": d_cols, "g": [("met1", gm)], "diff": [("diff", diff)]},
+                     {"kind": kind, "model": MOS_KINDS[kind], "w": w, "l": l, "nf": nf,
+                      "width": wd, "gate_top": gm.top})
+        self._cache[key] = dev
+        return dev
+
+    # ------------------------------------------------------------------ tap
+    def tap(self, kind: str, w: int, h: int) -> Device:
+        """A substrate tie ('ptap': Activ under pSD in the substrate) or well tie ('ntap': Activ in
+        NWell), w by h nm of Activ at the origin, contacted along its longer side, Metal1 over it
+        (terminal 'tap', met1)."""
+        if kind not in TAP_KINDS:
+            raise KitError(f"kit sg13g2 has no tap kind {kind!r}; known: {list(TAP_KINDS)}")
+        for v, what in ((w, "tap width"), (h, "tap height")):
+            self.on_grid(v, what)
+        r = self.r
+        short, long_ = min(w, h), max(w, h)
+        require(short >= r("cont") + 2 * r("cont_diff_enc"), "Cnt.c",
+                f"tap {w} x {h} nm: the short side must be >= 300 nm to enclose Cont by 70 nm")
+        key = ("tap", kind, w, h)
+        if key in self._cache:
+            return self._cache[key]
+        cell = self.new_cell(f"sibrf_{kind}_{w}x{h}")
+        self.box(cell, "tap", 0, 0, w, h)
+        if kind == "ptap":
+            e = r("psd_enc")
+            self.box(cell, "psd", -e, -e, w + e, h + e)
+        else:
+            n = r("nwell_tap_enc")
+            grow = max(n, (r("nwell_w") - short + 1) // 2)
+            grow = -(-grow // self.GRID) * self.GRID
+            self.box(cell, "nwell", -grow, -grow, w + grow, h + grow)
+        cont, enc = r("cont"), r("m1_cont_enc1")
+        along = fit_cuts(long_, cont, r("cont_s"), r("cont_diff_enc"), self.GRID)
+        across = (short - cont) // 2 // self.GRID * self.GRID
+        horiz = w >= h
+
+        def rect(a0, a1, c0, c1, role):  # along-axis a, across-axis c
+            return self.box(cell, role, a0, c0, a1, c1) if horiz else self.box(cell, role, c0, a0, c1, a1)
+
+        for a in along:
+            rect(a, a + cont, across, across + cont, "cont")
+        m = rect(along[0] - enc, along[-1] + cont + enc, across - enc, across + cont + enc, "met1")
+        dev = Device(cell, {"tap": [("met1", m)]}, {"kind": kind, "w": w, "h": h})
+        self._cache[key] = dev
+        return dev

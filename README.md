@@ -7,10 +7,11 @@ and 4,488 MHz, baseband to 264 MHz). Instead of redrawing pairs, switching quads
 guard rings by hand for each tape-out, a designer calls a primitive with sizes and gets a layout
 that is clean in DRC and LVS, with its pins labelled and its matching pattern written in the code.
 
-What exists now: the SKY130 kit layer (`sibrf.kits`), the unit-pattern placer (`sibrf.place`) and the
+What exists now: the kit layer of both kits (`sibrf.kits`: SKY130 and SG13G2, each drawing its
+transistors, taps and via stacks from its own rules), the unit-pattern placer (`sibrf.place`) and the
 Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with two test instances
-(tests/cases/quad_sky130 with an on-resistance bench, tests/cases/quad_sky130_min at the kit's
-smallest sizes); datasheet note doc/quad-sky130.md. The up-mixer's sizing on both kits: gm/Id
+on each kit (tests/cases/quad_sky130 and quad_sg13g2 with an on-resistance bench, quad_sky130_min and
+quad_sg13g2_min at the kits' smallest sizes); datasheet notes doc/quad-sky130.md and doc/quad-sg13g2.md. The up-mixer's sizing on both kits: gm/Id
 tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
 (`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
 three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
@@ -52,7 +53,7 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/view.py        pictures of layouts for the docs (`make views`)
     designs/             xschem schematics and symbols (upmixer/sky130), sizes.tcl binding them to sizes.spice; generated and committed: triode and gm/Id tables, spiral models, sizes.spice, hand figures
     tests/cases/         the project's test inputs: test instances (parameters, hand-written schematics)
-    benches/sky130/      xschem testbenches (bench bodies), the thin signoff and CACE tops that include them, ngspice decks
+    benches/K/           xschem testbenches (bench bodies) and the thin signoff and CACE tops that include them (sky130), ngspice decks (both kits)
     signoff/             configurations, equal copies of the locked limits, the pending list
     doc/                 datasheets, design notes with hand calculations, the review table (design_review.rst), timings, probes
 
