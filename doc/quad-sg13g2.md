@@ -59,8 +59,12 @@ VSS) surrounds the cell. Area 316.14 um^2 (figure quad_sg13g2.area_um2).
 
 A second instance, quad_sg13g2_min (tests/cases/quad_sg13g2_min: one finger of 0.3 um, l 0.13 um per
 unit, the smallest the kit layer draws), is judged in drc, lvs and pex in the same run (173.62 um^2).
-DRC runs the kit's KLayout decks, the main deck and sg13g2_maximal.drc, which checks Act.c, Gat.c,
-Cnt.f, M1.c1 and pSD.j among others. Density is not judged on a cell without `density = true`.
+A sweep of eight other sizes (doc/probes/quad_sweep.py with `sg13g2`: ng 1 to 6, l 130 to 500 nm,
+finger widths 300 to 5000 nm, an odd 305 nm finger at l 135 nm, M12 at half width in four of them;
+`signoff run OUT/sweep.toml --only drc,lvs,pex`, matching each against the generator's own netlist)
+passed drc, lvs and pex at every size. DRC runs the kit's KLayout decks, the main deck and
+sg13g2_maximal.drc, which checks Act.c, Gat.c, Cnt.f, M1.c1 and pSD.j among others. Density is not
+judged on a cell without `density = true`.
 
 Magic extracts each finger as its own instance: 48 instances of w = 1u, l = 0.13u in
 build/signoff/primitives-sg13g2/netlists/quad_sg13g2.spice, for 12 units of ng = 4. This answers the

@@ -14,6 +14,7 @@ the fourth at the commit that added it.
 | CI on a fresh clone with shared/ beside it, empty HOME, with the SKY130 schematics and bench bodies (347 tests) | the same | 83.9 s wall | not run |
 | build of both SG13G2 quad test instances (2026-12-23, at the commit that added primitives-sg13g2) | `make build/gds/quad_sg13g2.gds build/gds/quad_sg13g2_min.gds` (from no GDS) | 0.36 s, 80 MB | not run |
 | `signoff run` whole on SG13G2 (lock, drc, lvs, pex of quad_sg13g2 and quad_sg13g2_min; spec with 20 samples; the fault quad_sg13g2_switch_w), same commit | `signoff run signoff/primitives-sg13g2.toml` | 9.5 s wall, 30.1 s CPU, 417 MB | 16.0 s wall, 27.2 s CPU (`taskset -c 0,1`) |
+| CI on a fresh clone with shared/ beside it, empty HOME, with primitives-sg13g2 judged whole beside primitives-sky130 (401 tests), at ca7c564 | the same | 106.0 s wall | not run |
 | up-mixer schematics and bench bodies of SKY130 (xschem, 4 netlists) | `make schematics benches` (from an empty build/schematic and build/benches) | 0.6 s wall | not run |
 | up-mixer benches on SKY130's schematic: conv, conv264 and ac at three corners, conv at 40 samples (2026-12-23, after the sizing iteration of doc/upmixer-sky130.md) | `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic -j 8` | 49.8 s wall, 6.0 min CPU | not run |
 
