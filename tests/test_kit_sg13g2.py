@@ -1,4 +1,4 @@
-"""The SG13G2 kit layer: its names, ties, via stacks and SPICE lines (the limits shared with SKY130 are in test_kits.py)."""
+"""The SG13G2 kit layer: its names, ties, via arrays and SPICE lines (the limits shared with SKY130 are in test_kits.py)."""
 import pytest
 
 from sibrf import kits
@@ -23,20 +23,6 @@ def test_other_kits_device_kinds_are_refused():
         k.resistor("rsil", 500, 1000)
     with pytest.raises(KitError, match="no layer role 'li'"):
         k.layer("li")
-
-
-def test_via_stack_limits():
-    k = kits.get("sg13g2")
-    # Metal2-Metal3: Via2 190 nm with the 50 nm endcap on each side needs 290 nm
-    with pytest.raises(KitError, match="V2.c1|M3.c1"):
-        k.via_stack("met2", "met3", 285, 500)
-    k.via_stack("met2", "met3", 290, 290)
-    with pytest.raises(KitError, match="not a climb"):
-        k.via_stack("met3", "met1", 500, 500)
-    with pytest.raises(KitError, match="not a climb"):
-        k.via_stack("li", "met2", 500, 500)
-    with pytest.raises(KitError, match="grid"):
-        k.via_stack("met1", "met3", 502, 500)
 
 
 def cut_pitches(k, dev, role):

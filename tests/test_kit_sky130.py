@@ -1,4 +1,4 @@
-"""The SKY130 kit layer: its names, via stacks and cut fitting (the limits shared with SG13G2 are in test_kits.py)."""
+"""The SKY130 kit layer: its names and cut fitting (the limits shared with SG13G2 are in test_kits.py)."""
 import pytest
 
 from sibrf import kits
@@ -22,18 +22,6 @@ def test_unknown_device_kinds():
         k.tap("xtap", 410, 1000)
     with pytest.raises(KitError, match="not built yet"):
         k.resistor("res_high_po", 350, 1000)
-
-
-def test_via_stack_limits():
-    k = kits.get("sky130")
-    # met2-met3: via2 200 nm enclosed 85 nm each side needs 370 nm
-    with pytest.raises(KitError, match="via2"):
-        k.via_stack("met2", "met3", 365, 500)
-    k.via_stack("met2", "met3", 370, 370)
-    with pytest.raises(KitError, match="not a climb"):
-        k.via_stack("met3", "met1", 500, 500)
-    with pytest.raises(KitError, match="grid"):
-        k.via_stack("li", "met3", 502, 500)
 
 
 def test_fit_cuts_centred_on_grid():

@@ -65,3 +65,27 @@ def test_another_kits_transistor_is_refused(kit):
     other = next(v[0] for k, v in LIMITS.items() if k != kit)
     with pytest.raises(KitError, match="no transistor kind"):
         kits.get(kit).mos(other, 1000, 150, 1)
+
+
+# kit: (least Metal2-Metal3 pad, the rule it fails by, lowest metal, a metal the kit does not have).
+# SKY130: via2 200 nm enclosed 85 nm each side; SG13G2: Via2 190 nm with the 50 nm endcap each side.
+VIA_PADS = {
+    "sky130": (370, "via2", "li", None),
+    "sg13g2": (290, "V2.c1|M3.c1", "met1", "li"),
+}
+
+
+@pytest.mark.parametrize("kit", VIA_PADS)
+def test_via_stack_limits(kit):
+    pad, rule, lowest, missing = VIA_PADS[kit]
+    k = kits.get(kit)
+    with pytest.raises(KitError, match=rule):
+        k.via_stack("met2", "met3", pad - GRID, 500)
+    k.via_stack("met2", "met3", pad, pad)
+    with pytest.raises(KitError, match="not a climb"):
+        k.via_stack("met3", "met1", 500, 500)
+    if missing:
+        with pytest.raises(KitError, match="not a climb"):
+            k.via_stack(missing, "met2", 500, 500)
+    with pytest.raises(KitError, match="grid"):
+        k.via_stack(lowest, "met3", 502, 500)

@@ -152,25 +152,25 @@ def test_committed_table_reads_and_says_how_it_was_made(kit, name):
     assert set(t.devices) == {"w1_nf1", "w4_nf4"}
 
 
-def test_vgs_of_the_bench():
-    for vdd in (1.62, 1.8, 1.98):
-        assert switch.vgs_on("sky130", vdd) == pytest.approx(1.3)
-        assert switch.vgs_off("sky130", vdd) == pytest.approx(0.5)
-    assert switch.source_level("sky130", 1.62) == pytest.approx(0.32)
-    assert switch.source_level("sky130", 1.3) == 0
-    with pytest.raises(ValueError):
-        switch.source_level("sky130", 1.29)
+# kit: supplies, Vgs on, Vgs off, source at the least supply, supply that puts the source at 0 V.
+# SKY130: LO high at vdd, S 1.3 V below it; SG13G2: LO high 0.19 V above vdd, S 0.79 V below it, as
+# each up-mixer's sizing sets them.
+BENCH_LEVELS = {
+    "sky130": ((1.62, 1.8, 1.98), 1.3, 0.5, 0.32, 1.3),
+    "sg13g2": ((1.08, 1.2, 1.32), 0.98, 0.18, 0.29, 0.79),
+}
 
 
-def test_vgs_of_the_sg13g2_bench():
-    # LO high 0.19 V above vdd, S 0.79 V below it, as the SG13G2 up-mixer's sizing sets them
-    for vdd in (1.08, 1.2, 1.32):
-        assert switch.vgs_on("sg13g2", vdd) == pytest.approx(0.98)
-        assert switch.vgs_off("sg13g2", vdd) == pytest.approx(0.18)
-    assert switch.source_level("sg13g2", 1.08) == pytest.approx(0.29)
-    assert switch.source_level("sg13g2", 0.79) == 0
+@pytest.mark.parametrize("kit", BENCH_LEVELS)
+def test_vgs_of_the_bench(kit):
+    vdds, on, off, s_low, vdd_zero = BENCH_LEVELS[kit]
+    for vdd in vdds:
+        assert switch.vgs_on(kit, vdd) == pytest.approx(on)
+        assert switch.vgs_off(kit, vdd) == pytest.approx(off)
+    assert switch.source_level(kit, vdds[0]) == pytest.approx(s_low)
+    assert switch.source_level(kit, vdd_zero) == 0
     with pytest.raises(ValueError):
-        switch.source_level("sg13g2", 0.789)
+        switch.source_level(kit, vdd_zero - 0.001)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

@@ -54,6 +54,7 @@ class Kit:
     LAYERS: dict = {}
     RULES: dict = {}
     MOS_KINDS: dict = {}    # transistor kind -> SPICE model
+    TAP_KINDS: tuple = ("ptap", "ntap")
     NMOS = ""               # kind of the kit's core nMOS, for mos()
     TAP_METALS: tuple = ()  # metals a tap strip carries, lowest first, which a ring joins at its corners
     # Metal stack, lowest first, and the cut between each pair: (lower, upper) -> (cut role, size
@@ -121,6 +122,17 @@ class Kit:
             self.on_grid(v, what)
             name, text = self.RULES[rule][1].split(":", 1)
             require(v >= self.rule(rule), name, f"{what} = {v} nm is under {self.rule(rule)} nm:{text}")
+
+    def check_tap(self, kind: str, w: int, h: int) -> None:
+        """Raise KitError on a tap the kit cannot draw: an unknown kind, a size off the grid, or a
+        short side under rule tap_w."""
+        if kind not in self.TAP_KINDS:
+            raise KitError(f"kit {self.NAME} has no tap kind {kind!r}; known: {list(self.TAP_KINDS)}")
+        for v, what in ((w, "tap width"), (h, "tap height")):
+            self.on_grid(v, what)
+        name, text = self.RULES["tap_w"][1].split(":", 1)
+        require(min(w, h) >= self.rule("tap_w"), name,
+                f"tap {w} x {h} nm: the short side is under {self.rule('tap_w')} nm:{text}")
 
     # ---- makers each kit provides
     def n_implant(self, cell, box: "db.Box") -> None:  # pragma: no cover - abstract

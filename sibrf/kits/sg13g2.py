@@ -14,7 +14,7 @@ meets the endcap value on every side.
 
 from __future__ import annotations
 
-from .base import Device, Kit, KitError, fit_cuts, require
+from .base import Device, Kit, fit_cuts
 
 # GDS layer/datatype by role (the kit's layer map, sg13g2.map, and its KLayout layer properties).
 LAYERS = {
@@ -60,6 +60,7 @@ RULES = {
     "psd_enc": (30, "pSD.c1: min pSD enclosure of P+Activ in PWell (5.10)"),
     "nwell_w": (620, "NW.a: min NWell width (5.1)"),
     "nwell_tap_enc": (240, "NW.e: min NWell enclosure of an NWell tie in N+Activ (5.1)"),
+    "tap_w": (300, "Cnt.c: tie short side, Cont 160 nm enclosed by Activ 70 nm on each side (5.14)"),
     "m1_w": (160, "M1.a: min Metal1 width (5.16)"),
     "m1_s": (180, "M1.b: min Metal1 space or notch (5.16)"),
     "m1_s_wide": (220, "M1.e: min Metal1 space where a line is wider than 0.3 um over 1 um (5.16)"),
@@ -92,7 +93,6 @@ CUTS = {
 }
 
 MOS_KINDS = {"sg13_lv_nmos": "sg13_lv_nmos"}
-TAP_KINDS = ("ptap", "ntap")
 
 
 class Sg13g2(Kit):
@@ -185,14 +185,9 @@ class Sg13g2(Kit):
         """A substrate tie ('ptap': Activ under pSD in the substrate) or well tie ('ntap': Activ in
         NWell), w by h nm of Activ at the origin, contacted along its longer side, Metal1 over it
         (terminal 'tap', met1)."""
-        if kind not in TAP_KINDS:
-            raise KitError(f"kit sg13g2 has no tap kind {kind!r}; known: {list(TAP_KINDS)}")
-        for v, what in ((w, "tap width"), (h, "tap height")):
-            self.on_grid(v, what)
+        self.check_tap(kind, w, h)
         r = self.r
         short, long_ = min(w, h), max(w, h)
-        require(short >= r("cont") + 2 * r("cont_diff_enc"), "Cnt.c",
-                f"tap {w} x {h} nm: the short side must be >= 300 nm to enclose Cont by 70 nm")
         key = ("tap", kind, w, h)
         if key in self._cache:
             return self._cache[key]

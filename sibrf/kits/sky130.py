@@ -9,7 +9,7 @@ the direction named in the comment.
 
 from __future__ import annotations
 
-from .base import Device, Kit, KitError, fit_cuts, require
+from .base import Device, Kit, fit_cuts, require
 
 # GDS layer/datatype by role (SKY130 PDK documentation, "GDS Layers Information").
 LAYERS = {
@@ -93,6 +93,7 @@ RULES = {
     "sdm_enc": (125, "nsd.5a / psd.5a: min enclosure of diff or tap by its implant"),
     "sdm_w": (380, "nsd.1 / psd.1: min width of nsdm, psdm"),
     "nwell_tap_enc": (180, "nwell.5: min enclosure of n-tap by nwell"),
+    "tap_w": (410, "licon.7: tap short side, licon 170 nm enclosed by tap 120 nm across the strip"),
 }
 
 # Metal stack from li upwards and its cuts (Kit.CUTS), with the larger one-direction enclosures.
@@ -104,7 +105,6 @@ CUTS = {
 }
 
 MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8"}
-TAP_KINDS = ("ptap", "ntap")
 
 
 class Sky130(Kit):
@@ -217,14 +217,9 @@ class Sky130(Kit):
         """A substrate tap ('ptap': p+ on substrate) or well tap ('ntap': n+ in n-well), w by h nm
         of tap diffusion at the origin, contacted along its longer side, li and met1 over it
         (terminal 'tap', met1)."""
-        if kind not in TAP_KINDS:
-            raise KitError(f"kit sky130 has no tap kind {kind!r}; known: {list(TAP_KINDS)}")
-        for v, what in ((w, "tap width"), (h, "tap height")):
-            self.on_grid(v, what)
+        self.check_tap(kind, w, h)
         r = self.r
         short, long_ = min(w, h), max(w, h)
-        require(short >= r("licon") + 2 * r("licon_tap_enc1"), "licon.7",
-                f"tap {w} x {h} nm: the short side must be >= 410 nm to enclose licon by 120 nm")
         key = ("tap", kind, w, h)
         if key in self._cache:
             return self._cache[key]

@@ -28,8 +28,9 @@ bar above the diffusion), so the quad routes them without naming a layer.
 The kit layer grew where the quad named SKY130. The core nMOS kind (`Kit.NMOS`), the implant that
 makes an nMOS row n+ (`n_implant`: nsdm on SKY130, nothing on SG13G2, where n+ is wherever pSD is
 not), the metals of a tap strip that a ring joins at its corners (`TAP_METALS`: li and met1 on SKY130,
-Metal1 on SG13G2), a SPICE instance line in the kit's syntax (`spice_mos`), and the via stack from
-each kit's table of cuts now sit in the kit layer. The quad's placement and routing are unchanged,
+Metal1 on SG13G2) and a SPICE instance line in the kit's syntax (`spice_mos`) now sit in the kit
+layer. The size checks of transistors and taps (`check_mos`, `check_tap`) and the via stack, driven
+by each kit's table of cuts, are one method each on the base class. The quad's placement and routing are unchanged,
 and the SKY130 instances' GDS is the same shape for shape as before the change (an XOR of every
 layer of quad_sky130 and quad_sky130_min, built before and after, gave no shape).
 
@@ -55,7 +56,8 @@ same instance nets in its netlist.
 Pattern `xABCDx/xDCBAx`, routed as on SKY130: gate strips climb on Metal1 to the LOP and LON buses
 (Metal2) between the rows, source and drain columns drop to four Metal2 buses per row, joined between
 the rows by Metal3 straps at both sides, and a closed substrate tie ring (Activ under pSD, Metal1,
-VSS) surrounds the cell. Area 316.14 um^2 (figure quad_sg13g2.area_um2).
+VSS) surrounds the cell. Area 316.14 um^2 (figure quad_sg13g2.area_um2 of `signoff run
+signoff/primitives-sg13g2.toml`).
 
 A second instance, quad_sg13g2_min (tests/cases/quad_sg13g2_min: one finger of 0.3 um, l 0.13 um per
 unit, the smallest the kit layer draws), is judged in drc, lvs and pex in the same run (173.62 um^2).
