@@ -11,8 +11,8 @@ export OMP_NUM_THREADS := 1
 # configurations that CI judges whole (signoff/NAME.toml)
 CONFIGS := primitives-sky130 primitives-sg13g2
 # test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
-SKY130_CELLS := quad_sky130 quad_sky130_min
-SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min
+SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130
+SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2
 GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 
@@ -33,9 +33,13 @@ $(VENV)/.done: pyproject.toml
 gds: $(GDS)
 build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.quad $< --out $@
+build/gds/pair_%.gds: tests/cases/pair_%/params.toml $(SRC)
+	$(PY) -m sibrf.primitives.pair $< --out $@
+build/gds/mirror_%.gds: tests/cases/mirror_%/params.toml $(SRC)
+	$(PY) -m sibrf.primitives.mirror $< --out $@
 
 # pictures for the docs (committed; made by sibrf.view from the built GDS)
-views: doc/quad_sky130.png doc/quad_sg13g2.png
+views: $(patsubst %,doc/%.png,$(filter-out %_min,$(SKY130_CELLS) $(SG13G2_CELLS)))
 doc/%.png: build/gds/%.gds
 	$(PY) -m sibrf.view $< $@
 

@@ -68,3 +68,49 @@ def gradient_shift(pattern: str, symbol: str, gx: float, gy: float) -> float:
 
 def ends_are_dummies(pattern: str) -> bool:
     return all(row[0] == DUMMY and row[-1] == DUMMY for row in parse(pattern))
+
+
+def _spread(n_a: int, n_b: int, a: str, b: str) -> str:
+    """n_a units of a among n_b of b, each unit of a in the middle of its share of the row."""
+    h = n_a + n_b
+    at = {(2 * j + 1) * h // (2 * n_a) for j in range(n_a)}
+    return "".join(a if i in at else b for i in range(h))
+
+
+def interdigitate(n: int, m: int, a: str = "A", b: str = "B") -> str:
+    """One row of n units of a and m of b, symmetric about its centre, so both share one centroid.
+    Both counts odd leave no such row: PatternError."""
+    for v in (n, m):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise PatternError(f"unit counts {n}:{m}: each must be a whole number of at least 1")
+    if n % 2 and m % 2:
+        raise PatternError(f"{n}:{m} units: both counts are odd, so no row centres both; "
+                           f"draw {2 * n}:{2 * m}")
+    half = _spread(n // 2, m // 2, a, b)
+    centre = a if n % 2 else b if m % 2 else ""
+    if centre and half[-1:] == centre:
+        half = half[::-1]  # the other device next to the centre unit
+    return half + centre + half[::-1]
+
+
+def cross_rows(n: int, m: int, a: str = "A", b: str = "B") -> str:
+    """Two rows of n units of a and m of b, half of each in each row, the upper row the lower one
+    reversed, so that both share one centroid in x and y. An odd count cannot be halved: PatternError."""
+    for v in (n, m):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 2 or v % 2:
+            raise PatternError(f"unit counts {n}:{m}: two rows need an even count of at least 2 of each")
+    row = _spread(m // 2, n // 2, b, a)
+    return row + "/" + row[::-1]
+
+
+def with_dummies(pattern: str) -> str:
+    """The pattern with one dummy at each end of every row."""
+    return "/".join(DUMMY + r + DUMMY for r in parse(pattern))
+
+
+def check_centred(pattern: str, symbols) -> None:
+    """PatternError naming the centroids when the given devices do not share one."""
+    if not common_centroid(pattern, symbols):
+        cs = ", ".join(f"{s} at ({float(centroid(pattern, s)[0]):g}, {float(centroid(pattern, s)[1]):g})"
+                       for s in symbols)
+        raise PatternError(f"pattern {pattern!r} does not centre its devices: {cs}")

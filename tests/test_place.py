@@ -31,3 +31,53 @@ def test_counts_and_dummies():
     assert not place.ends_are_dummies("ABx/xBA")
     with pytest.raises(place.PatternError):
         place.centroid("xABx", "C")
+
+
+@pytest.mark.parametrize("n,m", [(1, 4), (4, 1), (2, 3), (3, 2), (2, 2), (4, 8), (8, 4), (1, 2), (6, 1)])
+def test_interdigitated_rows_are_centred(n, m):
+    row = place.interdigitate(n, m)
+    assert row == row[::-1]
+    assert place.counts(row) == {"A": n, "B": m}
+    assert place.common_centroid(row, "AB")
+
+
+def test_interdigitation_alternates_where_it_can():
+    assert place.interdigitate(4, 8) == "BABBABBABBAB"
+    assert place.interdigitate(3, 2) == "ABABA"
+    assert place.interdigitate(2, 3) == "BABAB"
+
+
+@pytest.mark.parametrize("n,m", [(1, 1), (3, 5), (5, 3)])
+def test_two_odd_counts_cannot_be_centred_in_a_row(n, m):
+    with pytest.raises(place.PatternError, match=f"draw {2 * n}:{2 * m}"):
+        place.interdigitate(n, m)
+
+
+@pytest.mark.parametrize("n,m", [(0, 2), (2, 0), (-1, 2), (1.0, 2), (True, 2)])
+def test_garbled_counts_raise(n, m):
+    with pytest.raises(place.PatternError):
+        place.interdigitate(n, m)
+    with pytest.raises(place.PatternError):
+        place.cross_rows(n, m)
+
+
+@pytest.mark.parametrize("n,m", [(2, 2), (4, 4), (2, 6), (6, 2)])
+def test_cross_rows_centre_in_x_and_y(n, m):
+    p = place.cross_rows(n, m)
+    lower, upper = place.parse(p)
+    assert upper == lower[::-1]
+    assert place.counts(p) == {"A": n, "B": m}
+    assert place.common_centroid(p, "AB")
+
+
+@pytest.mark.parametrize("n,m", [(1, 2), (2, 1), (3, 3)])
+def test_cross_rows_need_even_counts(n, m):
+    with pytest.raises(place.PatternError, match="even"):
+        place.cross_rows(n, m)
+
+
+def test_check_centred_names_the_centroids():
+    place.check_centred("xABBAx", "AB")
+    with pytest.raises(place.PatternError, match=r"A at \(1, 0\), B at \(2.5, 0\)"):
+        place.check_centred("xABBx", "AB")
+    assert place.with_dummies("AB/BA") == "xABx/xBAx"

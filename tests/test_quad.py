@@ -7,6 +7,7 @@ import pytest
 from sibrf import kits, place
 from sibrf._db import db
 from sibrf.primitives import quad
+from helpers_metal import port_nets
 
 CASE = Path(__file__).parent / "cases" / "quad_sky130"
 WF = {"M11": 1000, "M12": 1000, "M13": 1000, "M14": 1000}
@@ -214,13 +215,15 @@ def test_klayout_zz_draws_the_same_quad(tmp_path):
     assert db.LayoutDiff().compare(a, b)
 
 
-def test_narrow_gate_strip_refuses_crossing_stubs():
+def test_narrow_gate_strip_passes_crossing_stubs_beside_it():
+    # column 1: M12 (LON, upper bus) below, M11 (LOP, lower bus) above: with one finger their stubs
+    # leave the strip, each on its own side, and the LO nets stay apart
     k = kits.get("sky130")
-    # column 1: M12 (LON, upper bus) below, M11 (LOP, lower bus) above: their stubs would cross
-    with pytest.raises(ValueError, match="too narrow"):
-        quad.make(k, 150, 1, dict(WF), pattern="xBADCx/xABCDx")
-    # with four fingers the strip passes both stubs apart
-    quad.make(kits.get("sky130"), 150, 4, dict(WF), pattern="xBADCx/xABCDx")
+    top = quad.make(k, 150, 1, dict(WF), pattern="xBADCx/xABCDx")
+    assert port_nets(k, top) == sorted(quad.PORTS)
+    k = kits.get("sg13g2")
+    top = quad.make(k, 130, 1, dict(WF), pattern="xBADCx/xABCDx")
+    assert port_nets(k, top) == sorted(quad.PORTS)
 
 
 # ---- one generator, two kits

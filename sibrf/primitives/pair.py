@@ -1,0 +1,84 @@
+"""Two matched transistors M1, M2 of equal units in a common-centroid pattern (letters A, B)."""
+
+from __future__ import annotations
+
+import sys
+
+from .. import kits, place
+from . import array
+
+PORTS = ["G1", "G2", "D1", "D2", "S", "VSS"]
+PORTS_SPLIT = ["G1", "G2", "D1", "D2", "S1", "S2", "VSS"]
+SWAP = {"D1": "D2", "D2": "D1", "S1": "S2", "S2": "S1", "S": "S"}
+
+
+def pattern_for(units: int, rows: int = 2) -> str:
+    """`units` units of each device with a dummy at each row end: in two rows the upper row is the
+    lower reversed (xABABx/xBABAx), in one row a mirror-symmetric interdigitation (xBAABx)."""
+    if rows == 2:
+        return place.with_dummies(place.cross_rows(units, units))
+    if rows == 1:
+        return place.with_dummies(place.interdigitate(units, units))
+    raise place.PatternError(f"pair: rows = {rows}; a pair is drawn in one or two rows")
+
+
+def check_pattern(pattern: str, units: int) -> None:
+    rows = place.parse(pattern)
+    if len(rows) > 2:
+        raise place.PatternError(f"pair pattern {pattern!r}: a pair is drawn in one or two rows")
+    c = place.counts(pattern)
+    if c != {"A": units, "B": units}:
+        raise place.PatternError(f"pair pattern {pattern!r}: A and B must have {units} units each, has {c}")
+    if not place.ends_are_dummies(pattern):
+        raise place.PatternError(f"pair pattern {pattern!r}: each row must start and end with a dummy 'x'")
+    place.check_centred(pattern, "AB")
+
+
+def nets(common_source: bool = True) -> dict:
+    s1, s2 = ("S", "S") if common_source else ("S1", "S2")
+    return {"A": ("D1", "G1", s1), "B": ("D2", "G2", s2)}
+
+
+def make(kit, l: int, nf: int, wf: int, units: int = 4, rows: int = 2, pattern: str | None = None,
+         common_source: bool = True, name: str = "pair") -> "db.Cell":
+    """Draw the pair into kit.layout and return its top cell: M1 (A) and M2 (B), `units` units of
+    nf fingers of width wf each. With two rows, each device's buses lie nearer the row in one row
+    and farther in the other, so the routing is alike for both."""
+    pattern = pattern or pattern_for(units, rows)
+    check_pattern(pattern, units)
+    n = nets(common_source)
+    sources = ["S"] if common_source else ["S1", "S2"]
+    lower = sources + ["D1", "D2"]
+    sd = [lower, [SWAP[x] for x in lower]] if len(place.parse(pattern)) == 2 else lower
+    return array.draw(kit, name, pattern, n, {"A": wf, "B": wf}, l, nf, ["G1", "G2"], sd,
+                      PORTS if common_source else PORTS_SPLIT)
+
+
+def netlist(kit_name: str, l: int, nf: int, wf: int, units: int = 4, common_source: bool = True,
+            name: str = "pair") -> str:
+    """The SPICE that the layout must match, one instance per unit (dummies left out)."""
+    kit = kits.get(kit_name)
+    units_list = [(f"{dev}{'abcdefghijklmnop'[u]}", *nets(common_source)[ch], wf, l, nf)
+                  for ch, dev in (("A", "M1"), ("B", "M2")) for u in range(units)]
+    return array.spice(kit, name, PORTS if common_source else PORTS_SPLIT, units_list)
+
+
+def load_params(path) -> dict:
+    return array.read_params(path, "pair", {"kit": str, "cell": str, "l_nm": int, "nf": int, "wf_nm": int,
+                                            "units": int})
+
+
+def build(params_path, out_gds):
+    prm = load_params(params_path)
+    kit = kits.get(prm["kit"])
+    make(kit, prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
+    array.write_gds(kit, out_gds)
+    return kit.layout
+
+
+def main(argv=None):
+    return array.main(argv, "pair", build)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

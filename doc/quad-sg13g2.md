@@ -61,7 +61,7 @@ signoff/primitives-sg13g2.toml`).
 
 A second instance, quad_sg13g2_min (tests/cases/quad_sg13g2_min: one finger of 0.3 um, l 0.13 um per
 unit, the smallest the kit layer draws), is judged in drc, lvs and pex in the same run (173.62 um^2).
-A sweep of eight other sizes (doc/probes/quad_sweep.py with `sg13g2`: ng 1 to 6, l 130 to 500 nm,
+A sweep of eight other sizes (doc/probes/sweep.py with `sg13g2`: ng 1 to 6, l 130 to 500 nm,
 finger widths 300 to 5000 nm, an odd 305 nm finger at l 135 nm, M12 at half width in four of them;
 `signoff run OUT/sweep.toml --only drc,lvs,pex`, matching each against the generator's own netlist)
 passed drc, lvs and pex at every size. DRC runs the kit's KLayout decks, the main deck and
