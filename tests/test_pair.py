@@ -130,7 +130,7 @@ def test_case_params_load_and_draw(kit, tmp_path):
 @pytest.mark.parametrize("old,new,msg", [
     ("units = 4", "", "units is missing"),
     ("units = 4", "units = 4.0", "no int"),
-    ("nf = 1", "nf = = 1", "not TOML"),
+    ("nf = 5", "nf = = 5", "not TOML"),
 ])
 def test_garbled_params_fail(tmp_path, old, new, msg):
     text = (CASES / "pair_1_sky130" / "params.toml").read_text()

@@ -11,7 +11,12 @@ What exists now: the kit layer of both kits (`sibrf.kits`: SKY130 and SG13G2, ea
 transistors, taps and via stacks from its own rules), the unit-pattern placer (`sibrf.place`) and the
 Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with two test instances
 on each kit (tests/cases/quad_sky130 and quad_sg13g2 with an on-resistance bench, quad_sky130_min and
-quad_sg13g2_min at the kits' smallest sizes); datasheet notes doc/quad-sky130.md and doc/quad-sg13g2.md. The up-mixer's sizing on both kits: gm/Id
+quad_sg13g2_min at the kits' smallest sizes); datasheet notes doc/quad-sky130.md and doc/quad-sg13g2.md.
+The common-centroid differential pair (`sibrf.primitives.pair`, two rows of point-symmetric units)
+and the ratioed current mirror (`sibrf.primitives.mirror`, one row interdigitated about its centre),
+drawn by the same unit array as the quad (`sibrf.primitives.array`), each with a test instance on
+each kit at the up-mixer's sizes (tests/cases/pair_1_K with an offset and gm bench,
+mirror_1to4_K with a ratio bench); datasheet notes doc/pair.md and doc/mirror.md. The up-mixer's sizing on both kits: gm/Id
 tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
 (`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
 three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
@@ -45,8 +50,9 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
 ## Layout
 
     sibrf/kits/          kit layer: layers, rules (named after the kit's rules), device makers
-    sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, dummies
-    sibrf/primitives/    quad.py (switching quartet), ring.py (the tap ring the quad sits in)
+    sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, interdigitation, dummies
+    sibrf/primitives/    array.py (unit rows, buses, straps), quad.py (switching quartet), pair.py, mirror.py,
+                         ring.py (the tap ring they sit in)
     sibrf/sizing/        hand calculations: switch on-resistance, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
     sibrf/bench/         fft.py: the conv figures from a record
