@@ -5,7 +5,7 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
 benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
@@ -289,13 +289,92 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - fixed on SKY130's schematic; 5.06 dB left on the expanded view
    * - D2
      - An ac bench with the LO at its zero crossing turns on all four switches of each quad, which
-       bridge RFP and RFN. |Z| at 10 MHz then reads 53.6 instead of 62.7 ohm (tt, the sizing's
+       bridge RFP and RFN. ``|Z|`` at 10 MHz then reads 53.6 instead of 62.7 ohm (tt, the sizing's
        netlist of the first choices), and the bandwidth changes with it.
      - B
      - The ac bench holds the LO at its peak on both paths, one switch of each pair on, and states
-       its reference (|Z| at 10 MHz).
+       its reference (``|Z|`` at 10 MHz).
      - The ac bench (benches/sky130/ac.sch) and its datasheet section in doc/upmixer-sky130.md.
      - fixed on SKY130's schematic
+   * - Q1
+     - One SKY130 finger of 31.25 um per unit (the sizing's M1, M2) extracts with each finger's
+       source joined at one point, through 100 to 170 ohm of diffusion and one licon. The pair's
+       extracted gm read 8.36 mS at tt and 7.64 mS at ss_hot against 11.11 and 9.81 mS by hand,
+       and pair_gm failed.
+     - A
+     - pair_1_sky130 keeps the sizing's W, L and units but draws each unit as five fingers of
+       6.25 um (10.80 and 9.59 mS extracted). The up-mixer's SKY130 sizing still has single
+       fingers of 31.25 um (M1, M2), 19.82 um (M3, M4, M7, M8) and 30.77 um in two (source PMOS),
+       so its layout must finger them.
+     - pair_gm and pair_gm_typ in primitives-sky130 (doc/pair.md). tests/test_pair_schematic.py
+       holds the unit's W, not its finger, to the sizing.
+     - fixed for the test instance; open for the up-mixer's SKY130 sizing (layout issue)
+   * - Q2
+     - The same extraction gives a 19.82 um column of the SKY130 mirror about 97 ohm against 11
+       ohm by hand. The extracted ratio error reads near 0 instead of about 0.25 %, and V(REF)
+       33 mV above the schematic.
+     - B
+     - The mirror's hand figures carry a third view (as Magic extracts), and its rows hold both.
+       The test instance keeps the sizing's finger until the sizing is fingered (Q1).
+     - mirror_vref and mirror_ratio_err in primitives-sky130 (doc/mirror.md).
+     - held by the rows; open with Q1
+   * - Q3
+     - The pair bench's dc sweep of vid cost 35 s a run on the extracted SKY130 pair (374 s for the
+       43 runs of the configuration). Its first replacement, an unbounded servo, found a second
+       operating point on the extracted SG13G2 pair with S 25 V up, held by gate tunnelling, and
+       read vos -11179 mV.
+     - B
+     - A servo held within 50 mV (tanh), the body and drain reference following S only between
+       0 V and vbb_cm, and one dc sweep of a 10 uA test current. Nothing prints unless the drain
+       meters agree to 1e-3 of the test current. About 4 s a run.
+     - The committed runs of both configurations. On the extracted SKY130 pair at tt the servo
+       reads -0.0010635 mV and 10.798 mS, the vid sweep -0.0010635 mV and 10.797 mS.
+     - fixed
+   * - Q4
+     - With one finger per unit the gate strip is too narrow to pass two stubs apart. In the
+       pair's checkerboard a lower-row stub then climbs past the bus that the upper-row stub of the
+       same column reaches, which shorts G1 to G2, and the generator refused the pair.
+     - B
+     - Where a pattern needs it, the stubs go beside the strip, each joined to it by a met1
+       bridge (sibrf/primitives/array.py).
+     - tests/test_pair.py and tests/test_quad.py (separate port nets with one finger on both
+       kits); doc/probes/sweep.py pv1 and pv2 pass drc, lvs and pex on both kits.
+     - fixed
+   * - Q5
+     - A pair in one row routes D2 and G2 to buses one pitch farther than D1 and G1, so the two
+       drains carry unequal wiring.
+     - C
+     - Two rows by default, the S/D bus order of the upper row the lower's with D1 and D2
+       swapped.
+     - tests/test_pair.py: in two rows G1 and G2, and D1 and D2, carry equal metal on every layer.
+     - fixed (one row stays available and is unequal)
+   * - Q6
+     - A mirror ratio with both unit counts odd (1:1, 3:5) has no row that centres both devices.
+     - C
+     - The counts are doubled unless a multiplier is given, and a given multiplier that leaves
+       both odd raises before drawing.
+     - tests/test_mirror.py and tests/test_place.py.
+     - fixed
+   * - Q7
+     - The gm/Id table holds one finger of 5 um. The pair's and mirror's units carry 5 to 29 % more
+       or less current per um at the same Vgs, and the mirror's hand ratio error lies 1.15 to 1.45
+       times under the simulated one.
+     - C
+     - None yet. The ratio windows are widened by 60 % (SKY130) and 30 % (SG13G2) of the greatest
+       hand figure, and each note states the difference.
+     - doc/mirror.md and doc/pair.md, hand against simulated.
+     - open: a table at the units' own finger width would tighten the windows
+   * - Q8
+     - At the crossing of ff with 85 C (outside CI) the SG13G2 mirror's V(REF) reads 0.322 V, under
+       the mirror_vref window of 0.339 to 0.469 V, which was set by hand at the three corners only.
+       The mirror works there (ratio error 13.3 % inside its window of 3.5 to 15.5 %).
+     - C
+     - None yet. A row at the crossings needs a hand V(REF) at 85 C on ff, which the gm/Id table
+       (the three corners only) cannot give.
+     - `signoff sim signoff/primitives-sg13g2.toml pair mirror --samples 0 --at temp=-40,85`
+       (doc/mirror.md). Every other row held at the crossings of both kits, but for the typical
+       gm windows, which are defined at 27 C.
+     - listed miss
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule
