@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from .._db import db
-from .. import place
+from .. import kits, place
 from ..kits.base import KitError
 from . import ring
 
@@ -233,10 +233,16 @@ def read_params(path, what: str, need: dict) -> dict:
     return data
 
 
-def write_gds(kit, out_gds) -> None:
+def build(params_path, out_gds, load, draw) -> "db.Layout":
+    """Read a test instance's parameters with `load`, draw them with draw(kit, params) and write
+    the GDS."""
+    prm = load(params_path)
+    kit = kits.get(prm["kit"])
+    draw(kit, prm)
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     kit.layout.write(str(out))
+    return kit.layout
 
 
 def main(argv, what: str, build) -> int:

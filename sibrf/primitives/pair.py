@@ -69,11 +69,7 @@ def load_params(path) -> dict:
 
 
 def build(params_path, out_gds):
-    prm = load_params(params_path)
-    kit = kits.get(prm["kit"])
-    make(kit, prm["l_nm"], prm["nf"], prm["wf_nm"], prm["units"], name=prm["cell"])
-    array.write_gds(kit, out_gds)
-    return kit.layout
+    return array.build(params_path, out_gds, load_params, lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
 
 
 def main(argv=None):

@@ -3,7 +3,6 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from sibrf import kits
@@ -37,23 +36,14 @@ class MirrorError(ValueError):
 
 
 def read_params(path: Path | str) -> dict:
-    """The test instance's parameter file; a missing, garbled or incomplete file raises."""
-    p = Path(path)
-    if not p.is_file():
-        raise FileNotFoundError(f"mirror parameter file {p} is missing")
+    """The test instance's parameter file, read as the generator reads it, with sizes of at least 1."""
     try:
-        data = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise MirrorError(f"mirror parameter file {p} is not TOML: {e}") from None
-    for key, kind in (("kit", str), ("cell", str), ("l_nm", int), ("nf", int), ("wf_nm", int), ("ratio", list)):
-        if not isinstance(data.get(key), kind) or isinstance(data.get(key), bool):
-            raise MirrorError(f"mirror parameter file {p}: {key} = {data.get(key)!r} is missing or no {kind.__name__}")
+        data = mirror_cell.load_params(path)
+    except ValueError as e:
+        raise MirrorError(str(e)) from None
     for key in ("l_nm", "nf", "wf_nm"):
         if data[key] < 1:
-            raise MirrorError(f"mirror parameter file {p}: {key} = {data[key]} must be at least 1")
-    r = data["ratio"]
-    if len(r) != 2 or any(not isinstance(v, int) or isinstance(v, bool) or v < 1 for v in r):
-        raise MirrorError(f"mirror parameter file {p}: ratio = {r!r} is not two whole numbers of at least 1")
+            raise MirrorError(f"mirror parameter file {path}: {key} = {data[key]} must be at least 1")
     return data
 
 

@@ -3,13 +3,13 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from sibrf import kits, place
+from sibrf.primitives import pair as pair_cell
 from sibrf.sizing import gmid, switch, upmixer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -60,22 +60,14 @@ class PairError(ValueError):
 
 
 def read_params(path: Path | str) -> dict:
-    """The test instance's parameter file; a missing, garbled or incomplete file raises."""
-    p = Path(path)
-    if not p.is_file():
-        raise FileNotFoundError(f"pair parameter file {p} is missing")
-    try:
-        data = tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise PairError(f"pair parameter file {p} is not TOML: {e}") from None
-    for key, kind in (("kit", str), ("cell", str), ("l_nm", int), ("nf", int), ("wf_nm", int), ("units", int)):
-        if not isinstance(data.get(key), kind) or isinstance(data.get(key), bool):
-            raise PairError(f"pair parameter file {p}: {key} = {data.get(key)!r} is missing or no {kind.__name__}")
+    """The test instance's parameter file, read as the generator reads it, with sizes of at least 1
+    and units that two rows can halve."""
+    data = pair_cell.load_params(path)
     for key in ("l_nm", "nf", "wf_nm", "units"):
         if data[key] < 1:
-            raise PairError(f"pair parameter file {p}: {key} = {data[key]} must be at least 1")
+            raise PairError(f"pair parameter file {path}: {key} = {data[key]} must be at least 1")
     if data["units"] % 2:
-        raise PairError(f"pair parameter file {p}: units = {data['units']} cannot be halved between two rows")
+        raise PairError(f"pair parameter file {path}: units = {data['units']} cannot be halved between two rows")
     return data
 
 
