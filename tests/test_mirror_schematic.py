@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from sibrf.sizing import upmixer
-from test_quad_schematic import parse_subckt, spice_number
+from test_quad_schematic import edit_instance, parse_subckt, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -110,13 +110,6 @@ def edit(sp, old, new):
     assert old in text
     sp.write_text(text.replace(old, new, 1))
 
-
-def edit_instance(sp, name, key, value):
-    """Set one parameter of one instance line in the schematic copy."""
-    lines = sp.read_text().splitlines()
-    n = next(i for i, ln in enumerate(lines) if ln.startswith(name + " "))
-    lines[n] = re.sub(rf"\b{key}=\S+", f"{key}={value}", lines[n], flags=re.I)
-    sp.write_text("\n".join(lines) + "\n")
 
 
 def test_changed_w_fails(copies):
