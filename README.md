@@ -53,7 +53,7 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, interdigitation, dummies
     sibrf/primitives/    array.py (unit rows, buses, straps), quad.py (switching quartet), pair.py, mirror.py,
                          ring.py (the tap ring they sit in)
-    sibrf/sizing/        hand calculations: switch on-resistance, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
+    sibrf/sizing/        hand calculations: switch on-resistance, the pair's gm and offset, the mirror's ratio, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
     sibrf/bench/         fft.py: the conv figures from a record
     sibrf/view.py        pictures of layouts for the docs (`make views`)

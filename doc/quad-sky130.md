@@ -33,8 +33,12 @@ unit, the smallest the kit draws), is judged in drc, lvs and pex in the same run
 sweep of six other sizes (doc/probes/sweep.py: nf 1 to 6, L 150 to 500 nm, finger widths 420
 to 2000 nm, M12 at half width in three of them; `signoff run OUT/sweep.toml --only drc,lvs,pex`,
 matching each against the generator's own netlist) found that with one or two fingers the gate stubs
-left their strip; the generator now centres them there (and refuses a pattern whose stubs would then
-cross), and all six passed drc, lvs and pex.
+left their strip; the generator now centres them there, and all six passed drc, lvs and pex. A
+pattern whose centred stubs would cross (a lower-row stub climbing past the bus that the upper row's
+stub reaches) was refused at first; since the pair needed one, such stubs go beside the strip with a
+met1 bridge (sibrf/primitives/array.py, design review Q4). The quad's own pattern never needs it, and
+the six sizes, rerun with `python doc/probes/sweep.py OUT sky130 quad` at commit 9c5db17, passed
+drc, lvs and pex again.
 
 ## Conditions (bench `ron`, benches/sky130/quad_ron.sp)
 
