@@ -303,9 +303,9 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        and pair_gm failed.
      - A
      - pair_1_sky130 keeps the sizing's W, L and units but draws each unit as five fingers of
-       6.25 um (10.80 and 9.59 mS extracted). The up-mixer's SKY130 sizing still has single
-       fingers of 31.25 um (M1, M2), 19.82 um (M3, M4, M7, M8) and 30.77 um in two (source PMOS),
-       so its layout must finger them.
+       6.25 um (10.80 and 9.59 mS extracted). The up-mixer's SKY130 sizing still has fingers of
+       31.25 um (M1, M2), 19.82 um (M3, M4, M7, M8), 31.17 um (the bias NMOS MNB, MNP) and 30.77 um
+       (the source and bias PMOS), so its layout must finger them.
      - pair_gm and pair_gm_typ in primitives-sky130 (doc/pair.md). tests/test_pair_schematic.py
        holds the unit's W, not its finger, to the sizing.
      - fixed for the test instance; open for the up-mixer's SKY130 sizing (layout issue)

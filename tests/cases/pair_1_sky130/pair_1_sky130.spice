@@ -1,5 +1,5 @@
 * pair_1_sky130: the common-centroid pair xABABx/xBABAx at the up-mixer's input pair M1, M2
-* Each unit is nf = 1 finger of 31.25 um, L = 0.5 um; suffixes a, b in the lower row, c, d in the upper.
+* Each unit is nf = 5 fingers of 6.25 um (W = 31.25 um), L = 0.5 um; suffixes a, b in the lower row, c, d in the upper.
 
 .subckt pair_1_sky130 G1 G2 D1 D2 S VSS
 * M1
