@@ -114,3 +114,17 @@ def check_centred(pattern: str, symbols) -> None:
         cs = ", ".join(f"{s} at ({float(centroid(pattern, s)[0]):g}, {float(centroid(pattern, s)[1]):g})"
                        for s in symbols)
         raise PatternError(f"pattern {pattern!r} does not centre its devices: {cs}")
+
+
+def check_units(what: str, pattern: str, counts_wanted: dict, rows: str, rows_allowed) -> None:
+    """PatternError unless the pattern has `rows_allowed` rows (named by `rows` in the message),
+    exactly the unit counts wanted, a dummy at each row end and one centroid for all its devices."""
+    if len(parse(pattern)) not in rows_allowed:
+        raise PatternError(f"{what} pattern {pattern!r}: a {what} is drawn in {rows}")
+    c = counts(pattern)
+    if c != counts_wanted:
+        want = " and ".join(str(v) for v in counts_wanted.values())
+        raise PatternError(f"{what} pattern {pattern!r}: {' and '.join(counts_wanted)} must have {want} units, has {c}")
+    if not ends_are_dummies(pattern):
+        raise PatternError(f"{what} pattern {pattern!r}: each row must start and end with a dummy 'x'")
+    check_centred(pattern, "".join(counts_wanted))

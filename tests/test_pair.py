@@ -81,8 +81,8 @@ def test_split_sources_give_two_source_ports():
 
 
 @pytest.mark.parametrize("pattern,msg", [
-    ("xAABx/xBAAx", "A and B must have 2 units each"),    # more A than B
-    ("xABBx/xBBAx", "A and B must have 2 units each"),    # more B than A
+    ("xAABx/xBAAx", "A and B must have 2 and 2 units"),    # more A than B
+    ("xABBx/xBBAx", "A and B must have 2 and 2 units"),    # more B than A
     ("xABx/xABx", "does not centre"),
     ("ABxx/xxBA", "dummy"),
     ("xABx/xBAx/xABx", "one or two rows"),

@@ -81,3 +81,13 @@ def test_check_centred_names_the_centroids():
     with pytest.raises(place.PatternError, match=r"A at \(1, 0\), B at \(2.5, 0\)"):
         place.check_centred("xABBx", "AB")
     assert place.with_dummies("AB/BA") == "xABx/xBAx"
+
+
+@pytest.mark.parametrize("pattern,msg", [
+    ("xABx/xBAx/xABx", "one or two rows"), ("xAABx/xBAAx", "2 and 2 units"), ("xABBx/xBBAx", "2 and 2 units"),
+    ("ABxx/xxBA", "dummy"), ("xABx/xABx", "does not centre"),
+])
+def test_check_units_refuses_each_fault(pattern, msg):
+    place.check_units("pair", "xABx/xBAx", {"A": 2, "B": 2}, "one or two rows", (1, 2))
+    with pytest.raises(place.PatternError, match=msg):
+        place.check_units("pair", pattern, {"A": 2, "B": 2}, "one or two rows", (1, 2))

@@ -31,14 +31,7 @@ def pattern_for(ratio, mult: int | None = None) -> str:
 
 
 def check_pattern(pattern: str, n: int, m: int) -> None:
-    if len(place.parse(pattern)) != 1:
-        raise place.PatternError(f"mirror pattern {pattern!r}: a mirror is drawn in one row")
-    c = place.counts(pattern)
-    if c != {"A": n, "B": m}:
-        raise place.PatternError(f"mirror pattern {pattern!r}: A and B must have {n} and {m} units, has {c}")
-    if not place.ends_are_dummies(pattern):
-        raise place.PatternError(f"mirror pattern {pattern!r}: the row must start and end with a dummy 'x'")
-    place.check_centred(pattern, "AB")
+    place.check_units("mirror", pattern, {"A": n, "B": m}, "one row", (1,))
 
 
 def nets(diode: bool = True) -> dict:
@@ -77,7 +70,8 @@ def load_params(path) -> dict:
 
 
 def build(params_path, out_gds):
-    return array.build(params_path, out_gds, load_params, lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], tuple(p["ratio"]), name=p["cell"]))
+    return array.build(params_path, out_gds, load_params,
+                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], tuple(p["ratio"]), name=p["cell"]))
 
 
 def main(argv=None):

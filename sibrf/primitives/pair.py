@@ -23,15 +23,7 @@ def pattern_for(units: int, rows: int = 2) -> str:
 
 
 def check_pattern(pattern: str, units: int) -> None:
-    rows = place.parse(pattern)
-    if len(rows) > 2:
-        raise place.PatternError(f"pair pattern {pattern!r}: a pair is drawn in one or two rows")
-    c = place.counts(pattern)
-    if c != {"A": units, "B": units}:
-        raise place.PatternError(f"pair pattern {pattern!r}: A and B must have {units} units each, has {c}")
-    if not place.ends_are_dummies(pattern):
-        raise place.PatternError(f"pair pattern {pattern!r}: each row must start and end with a dummy 'x'")
-    place.check_centred(pattern, "AB")
+    place.check_units("pair", pattern, {"A": units, "B": units}, "one or two rows", (1, 2))
 
 
 def nets(common_source: bool = True) -> dict:
@@ -69,7 +61,8 @@ def load_params(path) -> dict:
 
 
 def build(params_path, out_gds):
-    return array.build(params_path, out_gds, load_params, lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
+    return array.build(params_path, out_gds, load_params,
+                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
 
 
 def main(argv=None):

@@ -68,7 +68,8 @@ def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str 
 
 
 def build(params_path, out_gds):
-    return array.build(params_path, out_gds, load_params, lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
+    return array.build(params_path, out_gds, load_params,
+                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
 
 
 def main(argv=None):
