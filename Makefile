@@ -11,12 +11,12 @@ export OMP_NUM_THREADS := 1
 # configurations that CI judges whole (signoff/NAME.toml)
 CONFIGS := primitives-sky130 primitives-sg13g2
 # test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
-SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130
-SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2
+SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130 pair_ring_sky130
+SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2 pair_ring_sg13g2
 GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 
-.PHONY: all venv gds views pytest signoff test pending clean
+.PHONY: all venv gds rings views pytest signoff test pending clean
 all:
 	$(MAKE) venv
 	$(MAKE) sizing
@@ -37,6 +37,12 @@ build/gds/pair_%.gds: tests/cases/pair_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.pair $< --out $@
 build/gds/mirror_%.gds: tests/cases/mirror_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.mirror $< --out $@
+build/gds/res_%.gds: tests/cases/res_%/params.toml $(SRC)
+	$(PY) -m sibrf.primitives.resistors $< --out $@
+
+# the ring check on the manifest that each GDS rule writes beside its GDS
+rings: gds
+	@for g in $(GDS); do $(PY) -m sibrf.checks.rings $$g --manifest $${g%.gds}.rings.toml || exit 1; done
 
 # pictures for the docs (committed; made by sibrf.view from the built GDS)
 views: $(patsubst %,doc/%.png,$(filter-out %_min,$(SKY130_CELLS) $(SG13G2_CELLS)))
@@ -113,6 +119,7 @@ test:
 	$(MAKE) sizing
 	$(MAKE) schematics benches
 	$(MAKE) pytest
+	$(MAKE) rings
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -66,7 +66,13 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        group without a closed ring and on a missing manifest.
      - Tests that delete a ring with its label and that remove the manifest. The ring fault is
        caught.
-     - not built yet
+     - fixed for the primitives: every test instance's generator writes build/gds/CELL.rings.toml
+       (sibrf.primitives.ring.write_manifest) from the devices it placed; ``python -m
+       sibrf.checks.rings`` fails on a ring deleted with its label, a gap one rule wide, a wrong or
+       unlabelled net, an uncontacted stretch, a broken strap, a wrong device count and a missing or
+       garbled manifest or GDS (tests/test_rings.py); the [[fault]] ``ring`` of both primitives
+       configurations deletes pair_ring's outer ring and is caught. The block's own ring fault comes
+       with the block
    * - R6
      - signoff gives the switch_w fault 8 // 5 = 1 core. 40 samples at 100 s on SG13G2 take
        67 min, past the 60 min time-out, so CI fails on every landing.

@@ -187,6 +187,33 @@ class Kit:
         self._cache[key] = dev
         return dev
 
-    def resistor(self, kind: str, w: int, l: int) -> Device:
-        raise KitError(f"kit {self.NAME}: resistors are not built yet (signoff/pending: "
-                       f"sibrf:primitive:resistors-{self.NAME})")
+    # ---- resistors: one body of w x l nm along y, a contacted head at each end
+    RES_KINDS: dict = {}    # resistor kind -> SPICE model (or its name with {w} for a fixed width)
+
+    def check_res(self, kind: str, w: int, l: int) -> None:  # pragma: no cover - abstract
+        """Raise KitError on a resistor the kit cannot draw: an unknown kind, a width the kind does
+        not come in, a length under the kind's least, a size off the grid."""
+        raise KitError(f"kit {self.NAME} draws no resistor")
+
+    def resistor(self, kind: str, w: int, l: int) -> Device:  # pragma: no cover - abstract
+        """One resistor: body x 0..w, y 0..l (the w and l that extraction reads), heads below and
+        above it. Terminals 'a' (lower head) and 'b' (upper head), each [('met1', Box)]. Params:
+        kind, model, w, l, bbox (every shape of the cell), pitch (least x distance between the
+        origins of two units side by side) and keep (least distance from bbox to a diffusion or
+        tap that the kit asks)."""
+        raise KitError(f"kit {self.NAME} draws no resistor")
+
+    def spice_res(self, name: str, a: str, b: str, body: str, kind: str, w: int,
+                  l: int) -> str:  # pragma: no cover - abstract
+        """One SPICE instance line of the resistor as a schematic writes it for LVS."""
+        raise KitError(f"kit {self.NAME} draws no resistor")
+
+    def res_ohm(self, kind: str, w: int, l: int, corner: str = "typical",
+                temp: float = 27.0) -> float:  # pragma: no cover - abstract
+        """Hand value of one resistor in ohm, from the model card's formula and constants, at a
+        resistor corner of the kit ('typical' or the limits file's res value) and temperature."""
+        raise KitError(f"kit {self.NAME} draws no resistor")
+
+    def res_mismatch(self, kind: str, w: int, l: int) -> float:  # pragma: no cover - abstract
+        """Hand sigma of (R - mean) / mean of one resistor from the model's mismatch, a fraction."""
+        raise KitError(f"kit {self.NAME} draws no resistor")

@@ -14,7 +14,9 @@ meets the endcap value on every side.
 
 from __future__ import annotations
 
-from .base import Device, Kit, fit_cuts
+import math
+
+from .base import Device, Kit, KitError, fit_cuts, require
 
 # GDS layer/datatype by role (the kit's layer map, sg13g2.map, and its KLayout layer properties).
 LAYERS = {
@@ -23,6 +25,10 @@ LAYERS = {
     "tap": (1, 0),       # Activ; p+ where pSD covers it
     "psd": (14, 0),
     "poly": (5, 0),      # GatPoly
+    "res": (24, 0),      # RES, resistor definition
+    "polyres": (128, 0), # PolyRes, which the kit's KLayout LVS reads as the resistor body
+    "res_marker": (24, 0),  # RES again: the ring check finds a resistor body as poly AND res_marker
+    "extblock": (111, 0),
     "cont": (6, 0),
     "met1": (8, 0),
     "met1.pin": (8, 2),
@@ -82,6 +88,18 @@ RULES = {
     "m3_s": (210, "M3.b: min Metal3 space or notch (5.17)"),
     "m3_via2_enc1": (50, "M3.c1: min Metal3 endcap enclosure of Via2 (5.17)"),
     "m3_area": (144000, "M3.d: min Metal3 area, nm^2 (5.17)"),
+    # rings
+    "ptap_nwell_s": (240, "NW.f: min NWell space to substrate tie in P+Activ (5.1)"),
+    "psd_ntap_s": (30, "pSD.d1: min pSD space to N+Activ in NWell (5.10)"),
+    # resistors
+    "res_w": (500, "Rsil.a: min GatPoly width of rsil (6.2)"),
+    "res_cont_s": (120, "Rsil.b: min RES space to Cont (6.2)"),
+    "res_ext": (0, "Rsil.c: RES extension over GatPoly, drawn flush with the body's sides (6.2)"),
+    "res_psd_s": (180, "Rsil.d: min pSD space to GatPoly (6.2)"),
+    "res_extblock_enc": (180, "Rsil.e: min EXTBlock enclosure of GatPoly (6.2)"),
+    "res_l": (500, "Rsil.f: min RES length (6.2)"),
+    "extblock_s": (310, "EXTB.b: min EXTBlock space or notch (5.12)"),
+    "extblock_psd_s": (310, "EXTB.c: min EXTBlock space to pSD (5.12)"),
 }
 
 # Metal stack from Metal1 upwards and its cuts (Kit.CUTS). V1.b1 and V2.b1 ask the wider spacing
@@ -93,6 +111,19 @@ CUTS = {
 }
 
 MOS_KINDS = {"sg13_lv_nmos": "sg13_lv_nmos"}
+RES_KINDS = {"rsil": "rsil"}
+
+# rsil of the SG13G2 resistor model library (subcircuit rsil, r3_cmc model rmod_rsil), which signoff
+# simulates. R = (rsh l / weff + 2 rzspec / w) (1 + tc1 dT + tc2 dT^2) with dT = T - tnom and
+# weff = w + 0.02 um (weff = w + 0.01u in the subcircuit, xw = 0.01 in the model). The heads take the
+# body's temperature coefficients (tc1rc, tc2rc) and keep rzspec at every corner. The depletion
+# factor (dfinf, dp) cancels at zero bias.
+RES_SHEET = {"typical": 7.0, "bcs": 6.02, "wcs": 7.98}  # ohm/sq, rsh_rsil of res_typ, res_bcs, res_wcs
+RES_HEAD = 4.5            # ohm um at each end, rzspec
+RES_DW = 20               # nm, weff - w
+RES_DW_MISMATCH = 10      # nm, the subcircuit's weff - w, which the mismatch is scaled by
+RES_TC = (3100e-6, 0.3e-6, 27.0)  # tc1, tc2 of rmod_rsil; tnom, the r3_cmc default
+RES_MISMATCH = (1.2e-2, 0.01, 0.01)  # smm_rsh (fraction um), smm_w and smm_l (um^1.5)
 
 
 class Sg13g2(Kit):
@@ -101,8 +132,13 @@ class Sg13g2(Kit):
     LAYERS = LAYERS
     RULES = RULES
     MOS_KINDS = MOS_KINDS
+    RES_KINDS = RES_KINDS
     NMOS = "sg13_lv_nmos"
     TAP_METALS = ("met1",)
+    # tap kind -> (roles ANDed, roles taken away): what the ring check reads as each kind of ring
+    RING_TAPS = {"ptap": (("tap", "psd"), ("nwell", "poly")), "ntap": (("tap", "nwell"), ("psd", "poly"))}
+    RING_CONTACT = ("cont", "met1")  # the cut on a tie and the metal above it
+    RING_GAP = (("psd_enc", "psd_ntap_s"),)  # sums that part a ptap ring from an ntap ring
     STACK = STACK
     CUTS = CUTS
 
@@ -215,3 +251,84 @@ class Sg13g2(Kit):
         dev = Device(cell, {"tap": [("met1", m)]}, {"kind": kind, "w": w, "h": h})
         self._cache[key] = dev
         return dev
+
+    # ------------------------------------------------------------------ resistor
+    def check_res(self, kind: str, w: int, l: int) -> None:
+        if kind not in self.RES_KINDS:
+            raise KitError(f"kit {self.NAME} has no resistor kind {kind!r}; known: {sorted(self.RES_KINDS)}")
+        for v, rule, what in ((w, "res_w", "resistor width w"), (l, "res_l", "resistor length l")):
+            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
+            self.on_grid(v, what)
+            name, text = self.RULES[rule][1].split(":", 1)
+            require(v >= self.r(rule), name, f"{what} = {v} nm is under {self.r(rule)} nm:{text}")
+
+    def resistor(self, kind: str, w: int, l: int) -> Device:
+        """An rsil: one GatPoly strip whose body (x 0..w, y 0..l) lies under RES and PolyRes, with a
+        contacted head below and above it (terminals 'a' and 'b'). EXTBlock covers the strip. Magic
+        and the kit's LVS both read w and l as drawn.
+
+        Units at the pitch share one merged EXTBlock, which the kit allows. Keep is measured to a
+        tap's Activ and includes the tap's own pSD enclosure, so the pSD of a ptap at keep sits at
+        EXTB.c from the EXTBlock."""
+        self.check_res(kind, w, l)
+        key = ("res", kind, w, l)
+        if key in self._cache:
+            return self._cache[key]
+        r = self.r
+        cont, pe, enc = r("cont"), r("cont_poly_enc"), r("m1_cont_enc1")
+        head = r("res_cont_s") + cont + pe
+        ext = r("res_extblock_enc")
+        cell = self.new_cell(f"sibrf_{kind}_w{w}_l{l}")
+        self.box(cell, "poly", 0, -head, w, l + head)
+        body = self.box(cell, "polyres", 0, 0, w, l)
+        self.box(cell, "res", -r("res_ext"), 0, w + r("res_ext"), l)
+        self.box(cell, "extblock", -ext, -head - ext, w + ext, l + head + ext)
+
+        # heads: Metal1 from the Cont row outwards, tall enough for a Via1 at the outer end
+        xs = fit_cuts(w, cont, r("cont_s"), pe, self.GRID)
+        m1_h = max(cont + 2 * enc, r("via") + 2 * r("m1_via_enc1"))
+        inset = pe - enc
+        terminals = {}
+        for name, c0, outwards in (("a", -r("res_cont_s") - cont, -1), ("b", l + r("res_cont_s"), 1)):
+            for x in xs:
+                self.box(cell, "cont", x, c0, x + cont, c0 + cont)
+            inner = c0 - enc if outwards > 0 else c0 + cont + enc
+            m1 = self.box(cell, "met1", inset, inner, w - inset, inner + outwards * m1_h)
+            terminals[name] = [("met1", m1)]
+
+        # pitch: Gat.b between strips, M1.e between the heads' Metal1 and the stubs the array adds
+        pitch = w + max(r("poly_s"), r("m1_s_wide") - 2 * inset)
+        keep = r("extblock_psd_s") + r("psd_enc")
+        dev = Device(cell, terminals, {"kind": kind, "model": self.RES_KINDS[kind], "w": w, "l": l,
+                                       "bbox": cell.bbox(), "body": body, "pitch": pitch, "keep": keep})
+        self._cache[key] = dev
+        return dev
+
+    def spice_res(self, name: str, a: str, b: str, body: str, kind: str, w: int, l: int) -> str:
+        """One instance line of the kit's subcircuit: drawn w and l, the substrate under the body last."""
+        self.check_res(kind, w, l)
+        return f"X{name} {a} {b} {body} {self.RES_KINDS[kind]} w={_um(w)}u l={_um(l)}u"
+
+    def res_ohm(self, kind: str, w: int, l: int, corner: str = "typical", temp: float = 27.0) -> float:
+        self.check_res(kind, w, l)
+        if corner not in RES_SHEET:
+            raise KitError(f"kit {self.NAME} has no resistor corner {corner!r}; known: {sorted(RES_SHEET)}")
+        tc1, tc2, tnom = RES_TC
+        dt = temp - tnom
+        ohm = RES_SHEET[corner] * l / (w + RES_DW) + 2 * RES_HEAD * 1000 / w
+        return ohm * (1 + tc1 * dt + tc2 * dt * dt)
+
+    def res_mismatch(self, kind: str, w: int, l: int) -> float:
+        """The model's local variation of rsh, w and l, each on the body alone; the heads do not vary."""
+        self.check_res(kind, w, l)
+        s_rsh, s_w, s_l = RES_MISMATCH
+        l_um, w_model, w_eff = l / 1000, (w + RES_DW_MISMATCH) / 1000, (w + RES_DW) / 1000
+        body = RES_SHEET["typical"] * l_um / w_eff
+        share = body / (body + 2 * RES_HEAD / (w / 1000))
+        return share * math.hypot(s_rsh / math.sqrt(l_um * w_model), s_w / (math.sqrt(l_um) * w_eff),
+                                  s_l / (math.sqrt(w_model) * l_um))
+
+
+def _um(nm: int) -> str:
+    """nm as um in SPICE, exact to the nm."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

@@ -9,7 +9,7 @@ the direction named in the comment.
 
 from __future__ import annotations
 
-from .base import Device, Kit, fit_cuts, require
+from .base import Device, Kit, KitError, fit_cuts, require
 
 # GDS layer/datatype by role (SKY130 PDK documentation, "GDS Layers Information").
 LAYERS = {
@@ -36,6 +36,9 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "polyres": (66, 13),
+    "res_marker": (66, 13),  # polyres again: the ring check finds a resistor body as poly AND res_marker
+    "rpm": (86, 20),
     "boundary": (235, 4),
 }
 
@@ -92,8 +95,38 @@ RULES = {
     "m3_area": (240000, "m3.6: min area of met3, nm^2"),
     "sdm_enc": (125, "nsd.5a / psd.5a: min enclosure of diff or tap by its implant"),
     "sdm_w": (380, "nsd.1 / psd.1: min width of nsdm, psdm"),
-    "nwell_tap_enc": (180, "nwell.5: min enclosure of n-tap by nwell"),
+    "nwell_tap_enc": (180, "difftap.10: min enclosure of (n+) tap by nwell"),
     "tap_w": (410, "licon.7: tap short side, licon 170 nm enclosed by tap 120 nm across the strip"),
+    # rings
+    "nwell_w": (840, "nwell.1: min width of nwell"),
+    "ptap_nwell_s": (130, "difftap.11: min spacing of p+ tap to nwell"),
+    "sdm_opposite_s": (130, "n/psd.7: min spacing of nsdm or psdm to diff or tap of the opposite implant"),
+    # resistors
+    "res_w_0p35": (350, "rpm.1b: min and max width of prec_resistor xhrpoly_0p35"),
+    "res_w_0p69": (690, "rpm.1c: min and max width of prec_resistor xhrpoly_0p69"),
+    "res_w_1p41": (1410, "rpm.1d: min and max width of prec_resistor xhrpoly_1p41"),
+    "res_w_2p85": (2850, "rpm.1e: min and max width of prec_resistor xhrpoly_2p85"),
+    "res_w_5p73": (5730, "rpm.1f: min and max width of prec_resistor xhrpoly_5p73"),
+    "res_licons_0p35": (1, "rpm.1g: licons in each terminal of xhrpoly_0p35, a count"),
+    "res_licons_0p69": (1, "rpm.1h: licons in each terminal of xhrpoly_0p69, a count"),
+    "res_licons_1p41": (2, "rpm.1i: licons in each terminal of xhrpoly_1p41, a count"),
+    "res_licons_2p85": (4, "rpm.1j: licons in each terminal of xhrpoly_2p85, a count"),
+    "res_licons_5p73": (8, "rpm.1k: licons in each terminal of xhrpoly_5p73, a count"),
+    "res_l": (510, "P+ poly.1a: Magic's least xhrpoly of 350 nm, which it reads as l less 80 nm at each head"),
+    "rpm_w": (1270, "rpm.1a: min width of rpm"),
+    "rpm_s": (840, "rpm.2: min spacing of rpm"),
+    "rpm_enc": (200, "rpm.3: min enclosure of prec_resistor by rpm"),
+    "res_psdm_enc": (110, "rpm.4: min enclosure of prec_resistor by psdm"),
+    "res_npc_enc": (95, "rpm.5 / npc.5: enclosure of prec_resistor by npc, min and max at the slotted licons"),
+    "rpm_nsdm_s": (200, "rpm.6: min spacing of rpm to nsdm"),
+    "rpm_poly_s": (200, "rpm.7: min spacing of rpm to poly"),
+    "res_poly_s": (480, "poly.9: min spacing of poly resistor to poly or to diff or tap"),
+    "res_licon_w": (190, "licon.1b: width of licon in prec_resistor"),
+    "res_licon_l": (2000, "licon.1c: length of licon in prec_resistor"),
+    "res_licon_s": (510, "licon.2c: min spacing of slotted licons side by side"),
+    "res_licon_enc": (80, "licon.8a / li.5: enclosure of the slotted licon by poly and by li"),
+    "res_sdm_s": (380, "n/psd.2: min spacing of nsdm, psdm"),
+    "res_npc_s": (270, "npc.2: min spacing of npc"),
 }
 
 # Metal stack from li upwards and its cuts (Kit.CUTS), with the larger one-direction enclosures.
@@ -105,6 +138,23 @@ CUTS = {
 }
 
 MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8"}
+RES_KINDS = {"res_high_po": "sky130_fd_pr__res_high_po_{w}"}
+
+# sky130_fd_pr__res_high_po of the SKY130 continuous model library, which signoff simulates (the
+# fixed-width cells only set its w). R = rhead_ps h / (weff + 0.1558) + rsh leff / weff (1 + tc1 dT +
+# tc2 dT^2) with dT = T - tnom, weff = w + rbody_dw - 0.0672 max(0.69 - w, 0), rbody_dw = -0.001 +
+# 2 sw_polycd, leff = l + 0.247 (um). The head has no temperature coefficient.
+RES_HEAD = 345.8312       # ohm um, rhead_ps
+RES_HEAD_DW = 155.8       # nm added to weff in the head
+RES_DL = 247              # nm, leff - l
+RES_DW = -1               # nm, rbody_dw without poly CD
+RES_NARROW = (0.0672, 690)  # weff falls by 0.0672 (690 nm - w) under 690 nm
+RES_TC = (0.514e-3, 0.122e-5, 30.0)   # tc1sky130_fd_pr__res_generic_pobody, tc2..., tnom of rbody_model
+RES_SHEET = {"typical": 325.0, "high": 370.0, "low": 277.0}   # ohm/sq, sw_sky130_fd_pr__res_high_po_rs
+RES_HEAD_FACTOR = {"typical": 1.0, "high": 1.125, "low": 0.875}  # sw_poly_head_res
+RES_POLYCD = {"tt": 0.0, "sf": 0.0, "fs": 0.0, "ss": 5.5, "ff": -5.5}  # nm, sw_polycd of each fet corner
+RES_PROCESS = {"typical": "tt", "high": "ss", "low": "ff"}  # the process each res corner comes with
+RES_MISMATCH = (2.060e-2, 6.300e-2)  # sw_mm_sky130_fd_pr__res_high_po, sw_mm_..._res_generic_po_head
 
 
 class Sky130(Kit):
@@ -113,8 +163,13 @@ class Sky130(Kit):
     LAYERS = LAYERS
     RULES = RULES
     MOS_KINDS = MOS_KINDS
+    RES_KINDS = RES_KINDS
     NMOS = "nfet_01v8"
     TAP_METALS = ("li", "met1")
+    # tap kind -> (roles ANDed, roles taken away): what the ring check reads as each kind of ring
+    RING_TAPS = {"ptap": (("tap", "psdm"), ("nwell",)), "ntap": (("tap", "nsdm", "nwell"), ())}
+    RING_CONTACT = ("licon", "li")  # the cut on a tap and the metal above it
+    RING_GAP = (("sdm_enc", "sdm_opposite_s"),)  # sums that part a ptap ring from an ntap ring
     STACK = STACK
     CUTS = CUTS
 
@@ -250,3 +305,125 @@ class Sky130(Kit):
         dev = Device(cell, {"tap": [("met1", m)]}, {"kind": kind, "w": w, "h": h})
         self._cache[key] = dev
         return dev
+
+    # ------------------------------------------------------------------ resistor
+    def res_widths(self) -> dict:
+        """Width in nm -> its tag in the model name (0p35 ...), from rules rpm.1b to rpm.1f."""
+        return {v: name[len("res_w_"):] for name, (v, _) in self.RULES.items() if name.startswith("res_w_")}
+
+    def res_model(self, kind: str, w: int) -> str:
+        return self.RES_KINDS[kind].format(w=self.res_widths()[w])
+
+    def check_res(self, kind: str, w: int, l: int) -> None:
+        if kind not in self.RES_KINDS:
+            raise KitError(f"kit {self.NAME} has no resistor kind {kind!r}; known: {sorted(self.RES_KINDS)}")
+        for v, what in ((w, "resistor width w"), (l, "resistor length l")):
+            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
+            self.on_grid(v, what)
+        widths = self.res_widths()
+        require(w in widths, "rpm.1b to rpm.1f",
+                f"{kind} comes in widths {sorted(widths)} nm only, not {w} nm")
+        name, text = self.RULES["res_l"][1].split(":", 1)
+        require(l >= self.r("res_l"), name, f"resistor length l = {l} nm is under {self.r('res_l')} nm:{text}")
+
+    def spice_res(self, name: str, a: str, b: str, body: str, kind: str, w: int, l: int) -> str:
+        """The line xschem writes for the kit's symbol: the model names the width, L is the length of
+        the poly resistor marker in um, which Magic extracts as its body plus 80 nm of each head."""
+        self.check_res(kind, w, l)
+        length = f"{l / 1000:.3f}".rstrip("0").rstrip(".")
+        return f"X{name} {a} {b} {body} {self.res_model(kind, w)} L={length} mult=1 m=1"
+
+    def resistor(self, kind: str, w: int, l: int) -> Device:
+        """A p+ poly resistor of fixed width w: poly x 0..w, the resistor marker (66/13) over y 0..l,
+        and a head of slotted licons, li and met1 beyond each end (terminal 'a' below, 'b' above).
+        Magic reads the body as l less 80 nm at each end and adds the 160 nm back, so it reports w and l.
+
+        psdm and rpm reach half the poly.9 gap beyond the poly on the long sides, so units placed at
+        exactly params['pitch'] share one psdm and one rpm. Up to 840 nm further apart they would
+        break psd.2 or rpm.2 unless the array fills the gap. params['keep'] is measured to the tap's
+        edge and holds the tap's own implant (125 nm) and its spacing to our psdm (380 nm)."""
+        self.check_res(kind, w, l)
+        key = ("res", kind, w, l)
+        if key in self._cache:
+            return self._cache[key]
+        r, g = self.r, self.GRID
+
+        def up(v):
+            return -(-v // g) * g
+
+        tag = self.res_widths()[w]
+        enc = r("res_licon_enc")
+        head = r("res_licon_l") + enc
+        xs = fit_cuts(w, r("res_licon_w"), r("res_licon_s"), enc, g)
+        require(len(xs) == r(f"res_licons_{tag}"), self.RULES[f"res_licons_{tag}"][1].split(":")[0],
+                f"{len(xs)} slotted licons fit across {w} nm, the rule asks {r(f'res_licons_{tag}')}")
+        gap = max(r("res_poly_s"), 2 * r("res_npc_enc") + r("res_npc_s"),
+                  r("res_licon_s") - 2 * enc, r("li_s"), r("m1_s"))
+        side = up(-(-gap // 2))
+        psdm_x = max(r("res_psdm_enc"), side)
+        rpm_x = max(r("rpm_enc"), side, up(-(-(r("rpm_w") - w) // 2)))
+        bottom, top = -head, l + head
+
+        cell = self.new_cell(f"sibrf_res_high_po_{tag}_l{l}")
+        self.box(cell, "poly", 0, bottom, w, top)
+        self.box(cell, "polyres", 0, 0, w, l)
+        e, n, p = r("res_psdm_enc"), r("res_npc_enc"), r("rpm_enc")
+        self.box(cell, "psdm", -psdm_x, bottom - e, w + psdm_x, top + e)
+        self.box(cell, "npc", -n, bottom - n, w + n, top + n)
+        self.box(cell, "rpm", -rpm_x, bottom - p, w + rpm_x, top + p)
+
+        # heads
+        mx = fit_cuts(w, r("mcon"), r("mcon_s"), r("m1_mcon_enc1"), g)
+        my = fit_cuts(head, r("mcon"), r("mcon_s"), r("m1_mcon_enc"), g)
+        terminals = {}
+        for name, edge, out in (("a", 0, -1), ("b", l, 1)):
+            far = edge + out * head
+            y0, y1 = sorted((edge, edge + out * r("res_licon_l")))
+            for x in xs:
+                self.box(cell, "licon", x, y0, x + r("res_licon_w"), y1)
+            self.box(cell, "li", 0, edge - out * enc, w, far)
+            base = min(edge, far)
+            for x in mx:
+                for y in my:
+                    self.box(cell, "mcon", x, base + y, x + r("mcon"), base + y + r("mcon"))
+            terminals[name] = [("met1", self.box(cell, "met1", 0, edge, w, far))]
+
+        keep = max(r("res_poly_s") - min(rpm_x, p),
+                   r("res_sdm_s") + r("sdm_enc") - min(rpm_x - psdm_x, p - e),
+                   r("rpm_nsdm_s") + r("sdm_enc"), r("rpm_poly_s"))
+        dev = Device(cell, terminals,
+                     {"kind": kind, "model": self.res_model(kind, w), "w": w, "l": l, "head": head,
+                      "bbox": cell.bbox(), "pitch": w + gap, "keep": up(keep)})
+        self._cache[key] = dev
+        return dev
+
+    def res_ohm(self, kind: str, w: int, l: int, corner: str = "typical", temp: float = 27.0,
+                process: str | None = None) -> float:
+        """Hand value at a resistor corner ('typical', 'high', 'low') and temperature in C. Poly CD
+        comes from the process, by default the one that the locked corners pair with the resistor
+        corner (tt, ss, ff): at ss the body is 11 nm wider."""
+        return sum(self._res_parts(kind, w, l, corner, temp, process))
+
+    def _res_parts(self, kind, w, l, corner, temp, process):
+        """(head, body) in ohm."""
+        self.check_res(kind, w, l)
+        if corner not in RES_SHEET:
+            raise KitError(f"kit {self.NAME} has no resistor corner {corner!r}; known: {list(RES_SHEET)}")
+        process = process or RES_PROCESS[corner]
+        if process not in RES_POLYCD:
+            raise KitError(f"kit {self.NAME} has no process corner {process!r}; known: {list(RES_POLYCD)}")
+        narrow, below = RES_NARROW
+        weff = (w + RES_DW + 2 * RES_POLYCD[process] - narrow * max(below - w, 0)) / 1000
+        leff = (l + RES_DL) / 1000
+        tc1, tc2, tnom = RES_TC
+        dt = temp - tnom
+        head = RES_HEAD * RES_HEAD_FACTOR[corner] / (weff + RES_HEAD_DW / 1000)
+        return head, RES_SHEET[corner] * leff / weff * (1 + tc1 * dt + tc2 * dt * dt)
+
+    def res_mismatch(self, kind: str, w: int, l: int) -> float:
+        """Sigma of (R - mean) / mean at tt and 27 C: the body's sheet varies by sw_mm..res_high_po
+        over sqrt(w l) and the head's by sw_mm..head over sqrt(w), w and l drawn, in um."""
+        body_mm, head_mm = RES_MISMATCH
+        head, body = self._res_parts(kind, w, l, "typical", 27.0, None)
+        wu, lu = w / 1000, l / 1000
+        return ((body * body_mm) ** 2 / (wu * lu) + (head * head_mm) ** 2 / wu) ** 0.5 / (head + body)

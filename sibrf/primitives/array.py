@@ -30,6 +30,7 @@ ARRAY_TO_STRAP = 600
 STRAP_TO_RING = 400
 BUS_TO_RING = 400
 RING_W = 410
+RINGS = (("ptap", "VSS"),)
 
 
 def unit_widths(rows: list[str], wf: dict) -> list[list[int]]:
@@ -48,7 +49,8 @@ def unit_widths(rows: list[str], wf: dict) -> list[list[int]]:
 
 
 def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
-         gate_buses: list, sd_buses: list, ports: list) -> "db.Cell":
+         gate_buses: list, sd_buses: list, ports: list, rings=RINGS, group: str = "array",
+         groups: list | None = None) -> "db.Cell":
     """Draw the unit array of `pattern` into kit.layout and return its top cell.
 
     `nets` maps each letter to its (drain, gate, source) nets and `wf` to its finger width. With two
@@ -56,8 +58,14 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     with one row they lie above it. `gate_buses` lists the gate nets from the lower row up;
     `sd_buses` the S/D nets of each row, nearest the row first (one list for both rows, or one per
     row). A net with more than one bus is joined by met3 straps at both sides, and its pin is on the
-    left strap; any other pin is on its bus. VSS is the ring, which also takes the dummies.
+    left strap; any other pin is on its bus. `rings` are (kind, net) from inside out; the inner one
+    is the p+ ring on VSS, which also takes the dummies, and each ring's pin is on its lower strip.
+    When `groups` is a list, the array's ring group (named `group`) is appended to it.
     """
+    rings = [tuple(r) for r in rings]
+    if not rings or rings[0] != ("ptap", "VSS"):
+        raise place.PatternError(f"{name}: rings {rings}: the inner ring of an array is ('ptap', 'VSS'), "
+                                 "which ties the dummies and the bodies")
     rows = place.parse(pattern)
     if len(rows) > 2:
         raise place.PatternError(f"pattern {pattern!r}: an array is drawn in one or two rows")
@@ -135,6 +143,7 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     bus_x0 = min([a for v in strap_x.values() for a, _ in v], default=-STRAP_S)
     bus_x1 = max([b for v in strap_x.values() for _, b in v], default=xa + STRAP_S)
 
+    extent = db.Box()
     for r, row in enumerate(rows):
         upper = r == 1
         # one implant over the whole row, so the units' own implants leave no gap between them
@@ -145,6 +154,7 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
             x = c * pitch
             t = db.Trans(db.Trans.M0, x, 2 * mid) if upper else db.Trans(x, 0)
             top.insert(db.CellInstArray(dev.cell.cell_index(), t))
+            extent += dev.cell.bbox().transformed(t)
             gate = dev.boxes("g", "met1")[0]
             if ch == place.DUMMY:
                 # gate, source and drain in one met1 block, down into the ring strip's met1
@@ -195,10 +205,16 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
                 kit.box(top, "via2", xc - v2 // 2, yb - v2 // 2, xc + v2 // 2, yb + v2 // 2)
             if k == 0:
                 pins[n] = ("met3", st)
-    # the p+ ring (VSS) around everything
+    # rings around everything, the p+ ring on VSS innermost
     inner = db.Box(bus_x0 - STRAP_TO_RING, ring_y0, bus_x1 + STRAP_TO_RING, ring_y1)
-    m1 = ring.draw(kit, top, "ptap", inner, RING_W)
-    pins["VSS"] = ("met1", m1[0])
+    strips = ring.nest(kit, top, inner, [k for k, _ in rings], RING_W)
+    for (kind, net), m1 in zip(rings, strips):
+        if net in pins:
+            raise place.PatternError(f"{name}: the {kind} ring's net {net} is also a bus of the array")
+        pins[net] = ("met1", m1[0])
+    if groups is not None:
+        gates = sum(nf for row in rows for _ in row)
+        groups.append(ring.Group(group, extent, "mos", gates, rings))
     for n in ports:
         role, b = pins[n]
         kit.label(top, role, n, b)
@@ -233,15 +249,32 @@ def read_params(path, what: str, need: dict) -> dict:
     return data
 
 
+def read_rings(data: dict, path, what: str) -> list:
+    """The optional `rings` of a parameter file, [{kind, net}, ...] from inside out, as (kind, net)
+    tuples; the default is the one p+ ring on VSS."""
+    if "rings" not in data:
+        return list(RINGS)
+    rings = data["rings"]
+    ok = isinstance(rings, list) and rings and all(
+        isinstance(r, dict) and set(r) == {"kind", "net"} and all(isinstance(v, str) and v for v in r.values())
+        for r in rings)
+    if not ok:
+        raise ValueError(f"{what} parameter file {path}: rings = {rings!r}; give a list of "
+                         "{kind = ..., net = ...} from inside out")
+    return [(r["kind"], r["net"]) for r in rings]
+
+
 def build(params_path, out_gds, load, draw) -> "db.Layout":
-    """Read a test instance's parameters with `load`, draw them with draw(kit, params) and write
-    the GDS."""
+    """Read a test instance's parameters with `load`, draw them with draw(kit, params, groups) and
+    write the GDS, and beside it the ring manifest of the groups that draw appends."""
     prm = load(params_path)
     kit = kits.get(prm["kit"])
-    draw(kit, prm)
+    groups: list = []
+    draw(kit, prm, groups)
     out = Path(out_gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     kit.layout.write(str(out))
+    ring.write_manifest(ring.manifest_path(out), kit.NAME, prm["cell"], groups, kit.layout.dbu)
     return kit.layout
 
 

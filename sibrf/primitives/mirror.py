@@ -40,7 +40,7 @@ def nets(diode: bool = True) -> dict:
 
 
 def make(kit, l: int, nf: int, wf: int, ratio=(1, 4), mult: int | None = None, pattern: str | None = None,
-         diode: bool = True, name: str = "mirror") -> "db.Cell":
+         diode: bool = True, name: str = "mirror", groups: list | None = None) -> "db.Cell":
     """Draw the mirror into kit.layout and return its top cell: MA (A, the reference) and MB (B,
     the output), units of nf fingers of width wf. With `diode`, MA's drain and the gate bus are
     one net REF, joined by straps at both sides."""
@@ -49,7 +49,7 @@ def make(kit, l: int, nf: int, wf: int, ratio=(1, 4), mult: int | None = None, p
     check_pattern(pattern, n, m)
     g = "REF" if diode else "G"
     return array.draw(kit, name, pattern, nets(diode), {"A": wf, "B": wf}, l, nf, [g], ["S", "REF", "OUT"],
-                      PORTS if diode else PORTS_GATE)
+                      PORTS if diode else PORTS_GATE, group="mirror", groups=groups)
 
 
 def netlist(kit_name: str, l: int, nf: int, wf: int, ratio=(1, 4), mult: int | None = None,
@@ -71,7 +71,8 @@ def load_params(path) -> dict:
 
 def build(params_path, out_gds):
     return array.build(params_path, out_gds, load_params,
-                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], tuple(p["ratio"]), name=p["cell"]))
+                       lambda kit, p, groups: make(kit, p["l_nm"], p["nf"], p["wf_nm"], tuple(p["ratio"]),
+                                                   name=p["cell"], groups=groups))
 
 
 def main(argv=None):

@@ -31,11 +31,19 @@ def nets(common_source: bool = True) -> dict:
     return {"A": ("D1", "G1", s1), "B": ("D2", "G2", s2)}
 
 
+def ports(common_source: bool = True, rings=array.RINGS) -> list:
+    """The pins in order: the pair's own, then the nets of rings outside the p+ ring on VSS."""
+    own = PORTS if common_source else PORTS_SPLIT
+    return own + [n for _, n in rings if n not in own]
+
+
 def make(kit, l: int, nf: int, wf: int, units: int = 4, rows: int = 2, pattern: str | None = None,
-         common_source: bool = True, name: str = "pair") -> "db.Cell":
+         common_source: bool = True, name: str = "pair", rings=array.RINGS,
+         groups: list | None = None) -> "db.Cell":
     """Draw the pair into kit.layout and return its top cell: M1 (A) and M2 (B), `units` units of
     nf fingers of width wf each. With two rows, each device's buses lie nearer the row in one row
-    and farther in the other, so the routing is alike for both."""
+    and farther in the other, so the routing is alike for both. `rings` are (kind, net) from
+    inside out; `groups` collects the ring group for the manifest."""
     pattern = pattern or pattern_for(units, rows)
     check_pattern(pattern, units)
     n = nets(common_source)
@@ -43,26 +51,29 @@ def make(kit, l: int, nf: int, wf: int, units: int = 4, rows: int = 2, pattern: 
     lower = sources + ["D1", "D2"]
     sd = [lower, [SWAP[x] for x in lower]] if len(place.parse(pattern)) == 2 else lower
     return array.draw(kit, name, pattern, n, {"A": wf, "B": wf}, l, nf, ["G1", "G2"], sd,
-                      PORTS if common_source else PORTS_SPLIT)
+                      ports(common_source, rings), rings, "pair", groups)
 
 
 def netlist(kit_name: str, l: int, nf: int, wf: int, units: int = 4, common_source: bool = True,
-            name: str = "pair") -> str:
+            name: str = "pair", rings=array.RINGS) -> str:
     """The SPICE that the layout must match, one instance per unit (dummies left out)."""
     kit = kits.get(kit_name)
     units_list = [(f"{dev}{'abcdefghijklmnop'[u]}", *nets(common_source)[ch], wf, l, nf)
                   for ch, dev in (("A", "M1"), ("B", "M2")) for u in range(units)]
-    return array.spice(kit, name, PORTS if common_source else PORTS_SPLIT, units_list)
+    return array.spice(kit, name, ports(common_source, rings), units_list)
 
 
 def load_params(path) -> dict:
-    return array.read_params(path, "pair", {"kit": str, "cell": str, "l_nm": int, "nf": int, "wf_nm": int,
+    data = array.read_params(path, "pair", {"kit": str, "cell": str, "l_nm": int, "nf": int, "wf_nm": int,
                                             "units": int})
+    data["rings"] = array.read_rings(data, path, "pair")
+    return data
 
 
 def build(params_path, out_gds):
     return array.build(params_path, out_gds, load_params,
-                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
+                       lambda kit, p, groups: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"],
+                                                   rings=p["rings"], groups=groups))
 
 
 def main(argv=None):

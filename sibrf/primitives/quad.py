@@ -48,7 +48,7 @@ def _check(pattern, units):
 
 
 def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
-         name: str = "quad") -> "db.Cell":
+         name: str = "quad", groups: list | None = None) -> "db.Cell":
     """Draw the quad into kit.layout and return its top cell. `wf` maps M11..M14 to finger widths
     (nm). Every size is checked by the kit before anything is drawn."""
     for sw in NETS:
@@ -56,7 +56,8 @@ def make(kit, l: int, nf: int, wf: dict, units: int = 2, pattern: str = PATTERN,
             raise KitError(f"quad: no finger width for {sw}")
     _check(pattern, units)
     return array.draw(kit, name, pattern, {ch: NETS[sw] for ch, sw in SYMBOLS.items()},
-                      {ch: wf[sw] for ch, sw in SYMBOLS.items()}, l, nf, GATE_BUSES, SD_BUSES, PORTS)
+                      {ch: wf[sw] for ch, sw in SYMBOLS.items()}, l, nf, GATE_BUSES, SD_BUSES, PORTS,
+                      group="quad", groups=groups)
 
 
 def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str = "quad") -> str:
@@ -69,7 +70,8 @@ def netlist(kit_name: str, l: int, nf: int, wf: dict, units: int = 2, name: str 
 
 def build(params_path, out_gds):
     return array.build(params_path, out_gds, load_params,
-                       lambda kit, p: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"]))
+                       lambda kit, p, groups: make(kit, p["l_nm"], p["nf"], p["wf_nm"], p["units"], name=p["cell"],
+                                                   groups=groups))
 
 
 def main(argv=None):

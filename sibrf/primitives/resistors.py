@@ -1,0 +1,216 @@
+"""Unit resistors of one kind, w and l in a row, strapped in series or parallel, inside a p+ ring.
+
+Each letter of the pattern is one resistor made of its units: 'parallel' joins every lower head to
+its first end and every upper head to its second; 'series' chains the units from left to right,
+lower head of the first to the first end, then upper to upper and lower to lower in turn. Heads
+meet their nets on met2 tracks below and above the row; dummies ('x') tie both heads into the ring
+(VSS), which is also the bodies' substrate.
+"""
+
+from __future__ import annotations
+
+import sys
+
+from .._db import db
+from .. import kits, place
+from . import array, ring
+
+CONNECT = ("series", "parallel")
+
+# routing dimensions, nm
+TRACK_W = 500
+TRACK_S = 300
+HEAD_TO_TRACK = 400   # outer end of a head to the first track
+TRACK_TO_RING = 400
+RING_W = 410
+
+
+def pattern_for(counts: dict) -> str:
+    """One row with a dummy at each end: one letter's units alone, or two letters interdigitated
+    about the centre so that both share one centroid."""
+    letters = sorted(counts)
+    if len(letters) == 1:
+        return place.with_dummies(letters[0] * counts[letters[0]])
+    if len(letters) == 2:
+        a, b = letters
+        return place.with_dummies(place.interdigitate(counts[a], counts[b], a, b))
+    raise place.PatternError(f"resistor array: {len(letters)} letters; a row centres one or two")
+
+
+def check_pattern(pattern: str, counts: dict) -> None:
+    place.check_units("resistor array", pattern, counts, "one row", (1,))
+
+
+def head_nets(pattern: str, letters: dict) -> list[tuple[str, str]]:
+    """(lower head, upper head) net of every slot. `letters` maps each letter to (connect, end1,
+    end2); a series chain's inner joins are named LETTER_j1, LETTER_j2, ..."""
+    row = place.parse(pattern)[0]
+    out: list = [("VSS", "VSS")] * len(row)
+    for ch, (connect, e1, e2) in letters.items():
+        if connect not in CONNECT:
+            raise ValueError(f"resistor {ch}: connect = {connect!r}, not one of {CONNECT}")
+        slots = [i for i, c in enumerate(row) if c == ch]
+        if not slots:
+            raise place.PatternError(f"pattern {pattern!r} has no unit {ch!r}")
+        if connect == "parallel":
+            for i in slots:
+                out[i] = (e1, e2)
+            continue
+        # series: join j (between units j - 1 and j) lies above for odd j, below for even j
+        ends = [e1] + [f"{ch}_j{j}" for j in range(1, len(slots))] + [e2]
+        for j, i in enumerate(slots):
+            prev, nxt = ends[j], ends[j + 1]
+            out[i] = (nxt, prev) if j % 2 else (prev, nxt)
+    for ch in place.counts(pattern):
+        if ch not in letters:
+            raise place.PatternError(f"pattern {pattern!r}: unit {ch!r} has no connection")
+    return out
+
+
+def tracks(nets: list[str], side_order: list[str] | None = None) -> list[str]:
+    """Net of every track on one side, nearest the row first: each net once, in order of first use
+    from the left, VSS left out (dummies reach the ring directly)."""
+    seen: list[str] = []
+    for n in nets:
+        if n != "VSS" and n not in seen:
+            seen.append(n)
+    if side_order:
+        if sorted(side_order) != sorted(seen):
+            raise ValueError(f"track order {side_order} does not name the side's nets {seen}")
+        return list(side_order)
+    return seen
+
+
+def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list,
+         name: str = "res", group: str = "resistors", groups: list | None = None) -> "db.Cell":
+    """Draw the array into kit.layout and return its top cell. A net that ends heads on both sides
+    (two letters in a chain) is joined from its lower track to its upper one by a met3 strap. When
+    `groups` is a list, the array's ring group (named `group`) is appended to it."""
+    row = place.parse(pattern)
+    if len(row) != 1:
+        raise place.PatternError(f"resistor array pattern {pattern!r}: an array is drawn in one row")
+    row = row[0]
+    dev = kit.resistor(kind, w, l)
+    pitch = dev.params["pitch"]
+    nets = head_nets(pattern, letters)
+    lower, upper = [n[0] for n in nets], [n[1] for n in nets]
+    t_lo, t_hi = tracks(lower), tracks(upper)
+    for p in ports:
+        if p != "VSS" and p not in t_lo + t_hi:
+            raise ValueError(f"port {p} is no end of a resistor of the array")
+
+    top = kit.new_cell(name)
+    a = dev.boxes("a", "met1")[0]
+    b = dev.boxes("b", "met1")[0]
+    n = len(row)
+    x_end = (n - 1) * pitch
+    bb = dev.params["bbox"]
+
+    def track_y(side, k):
+        if side == "lower":
+            y1 = a.bottom - HEAD_TO_TRACK - k * (TRACK_W + TRACK_S)
+            return y1 - TRACK_W, y1
+        y0 = b.top + HEAD_TO_TRACK + k * (TRACK_W + TRACK_S)
+        return y0, y0 + TRACK_W
+
+    # ring: around the tracks and the units' keep-out
+    keep = dev.params["keep"]
+    lo_y = track_y("lower", len(t_lo) - 1)[0] - TRACK_TO_RING if t_lo else a.bottom - TRACK_TO_RING
+    hi_y = track_y("upper", len(t_hi) - 1)[1] + TRACK_TO_RING if t_hi else b.top + TRACK_TO_RING
+    inner = db.Box(bb.left - keep, min(lo_y, bb.bottom - keep), x_end + bb.right + keep,
+                   max(hi_y, bb.top + keep))
+    g = kit.GRID
+    inner = db.Box(inner.left // g * g, inner.bottom // g * g, -(-inner.right // g) * g, -(-inner.top // g) * g)
+    m1 = ring.draw(kit, top, "ptap", inner, RING_W)
+
+    # units, their heads' stubs and the tracks
+    span: dict = {}
+    for i, ch in enumerate(row):
+        x = i * pitch
+        top.insert(db.CellInstArray(dev.cell.cell_index(), db.Trans(x, 0)))
+        ha, hb = a.moved(x, 0), b.moved(x, 0)
+        if ch == place.DUMMY:
+            kit.box(top, "met1", ha.left, m1[0].center().y, ha.right, ha.top)
+            kit.box(top, "met1", hb.left, hb.bottom, hb.right, m1[1].center().y)
+            continue
+        for side, head, net, order in (("lower", ha, nets[i][0], t_lo), ("upper", hb, nets[i][1], t_hi)):
+            y0, y1 = track_y(side, order.index(net))
+            if side == "lower":
+                kit.box(top, "met1", head.left, y0, head.right, head.top)
+            else:
+                kit.box(top, "met1", head.left, head.bottom, head.right, y1)
+            via = kit.via_stack("met1", "met2", head.width(), TRACK_W)
+            top.insert(db.CellInstArray(via.cell.cell_index(), db.Trans(head.left, y0)))
+            s = span.setdefault((side, net), [head.left, head.right])
+            s[0], s[1] = min(s[0], head.left), max(s[1], head.right)
+    # nets on both sides: a met3 strap at the net's leftmost head, from track to track
+    v2 = kit.via_stack("met2", "met3", TRACK_W, TRACK_W)
+    for net in [n for n in t_lo if n in t_hi]:
+        x0 = min(span[("lower", net)][0], span[("upper", net)][0])
+        ylo, yhi = track_y("lower", t_lo.index(net)), track_y("upper", t_hi.index(net))
+        kit.box(top, "met3", x0, ylo[0], x0 + TRACK_W, yhi[1])
+        for side, (y0, _) in (("lower", ylo), ("upper", yhi)):
+            top.insert(db.CellInstArray(v2.cell.cell_index(), db.Trans(x0, y0)))
+            s = span[(side, net)]
+            s[0], s[1] = min(s[0], x0), max(s[1], x0 + TRACK_W)
+    pins = {"VSS": ("met1", m1[0])}
+    for (side, net), (x0, x1) in span.items():
+        y0, y1 = track_y(side, (t_lo if side == "lower" else t_hi).index(net))
+        box = kit.box(top, "met2", x0, y0, x1, y1)
+        pins.setdefault(net, ("met2", box))
+    if groups is not None:
+        extent = db.Box()
+        for i in range(n):
+            extent += bb.moved(i * pitch, 0)
+        groups.append(ring.Group(group, extent, "res", n, [("ptap", "VSS")]))
+    for p in ports:
+        role, box = pins[p]
+        kit.label(top, role, p, box)
+    return top
+
+
+def netlist(kit_name: str, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list,
+            name: str = "res") -> str:
+    """The SPICE that the layout must match, one instance per unit (dummies left out)."""
+    kit = kits.get(kit_name)
+    row = place.parse(pattern)[0]
+    nets = head_nets(pattern, letters)
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    k = {}
+    for i, ch in enumerate(row):
+        if ch == place.DUMMY:
+            continue
+        k[ch] = k.get(ch, 0) + 1
+        lines.append(kit.spice_res(f"R{ch}{k[ch]}", nets[i][0], nets[i][1], "VSS", kind, w, l))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def load_params(path) -> dict:
+    p = array.read_params(path, "resistor array", {"kit": str, "cell": str, "kind": str, "w_nm": int,
+                                                   "l_nm": int, "pattern": str, "ports": list,
+                                                   "letters": dict})
+    letters = {}
+    for ch, spec in p["letters"].items():
+        if not isinstance(spec, dict) or set(spec) != {"connect", "ends"} or not isinstance(spec["ends"], list) \
+                or len(spec["ends"]) != 2 or not all(isinstance(e, str) for e in spec["ends"]):
+            raise ValueError(f"resistor array parameter file {path}: letters.{ch} must be "
+                             "{connect = 'series' or 'parallel', ends = [END1, END2]}")
+        letters[ch] = (spec["connect"], *spec["ends"])
+    p["letters"] = letters
+    check_pattern(p["pattern"], {ch: place.counts(p["pattern"]).get(ch, 0) for ch in letters})
+    return p
+
+
+def build(params_path, out_gds):
+    return array.build(params_path, out_gds, load_params,
+                       lambda kit, p, groups: make(kit, p["kind"], p["w_nm"], p["l_nm"], p["pattern"],
+                                                   p["letters"], p["ports"], name=p["cell"], groups=groups))
+
+
+def main(argv=None):
+    return array.main(argv, "resistor array", build)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,15 @@ The common-centroid differential pair (`sibrf.primitives.pair`, two rows of poin
 and the ratioed current mirror (`sibrf.primitives.mirror`, one row interdigitated about its centre),
 drawn by the same unit array as the quad (`sibrf.primitives.array`), each with a test instance on
 each kit at the up-mixer's sizes (tests/cases/pair_1_K with an offset and gm bench,
-mirror_1to4_K with a ratio bench); datasheet notes doc/pair.md and doc/mirror.md. The up-mixer's sizing on both kits: gm/Id
+mirror_1to4_K with a ratio bench); datasheet notes doc/pair.md and doc/mirror.md. Resistor arrays
+(`sibrf.primitives.resistors`: unit resistors of the kit, sky130_fd_pr__res_high_po at its fixed widths
+and rsil, in series or parallel by strapping, dummies at both ends, two letters interdigitated about
+the centre), with a 50 ohm array and a 1:2 array on each kit (tests/cases/res_50_K, res_ratio_K, with
+resistance and ratio benches; hand figures `python -m sibrf.sizing.resistors PARAMS`; doc/resistors.md).
+Guard rings (`sibrf.primitives.ring`: p+ on VSS and n+ in n-well on VDD, single or nested), the ring
+manifest that every generator writes beside its GDS (build/gds/CELL.rings.toml), and the ring check
+`python -m sibrf.checks.rings GDS --manifest MANIFEST` (`make rings` runs it on every test instance),
+with a pair in a double ring on each kit (tests/cases/pair_ring_K; doc/rings.md). The up-mixer's sizing on both kits: gm/Id
 tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
 (`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
 three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
@@ -33,7 +41,7 @@ each, in signoff/pending.
 On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` set):
 
     make          # set up the venv, write the sizing (tables, models, sizes), netlist the schematics and bench bodies, build every layout, run `signoff run` on every configuration
-    make test     # the same, then pytest, then `signoff run` whole on every configuration; CI runs this
+    make test     # the same, then pytest, the ring check on every test instance, then `signoff run` whole on every configuration; CI runs this
 
 `.ci/run` installs what it uses and calls `make test`.
 
@@ -52,8 +60,9 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/kits/          kit layer: layers, rules (named after the kit's rules), device makers
     sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, interdigitation, dummies
     sibrf/primitives/    array.py (unit rows, buses, straps), quad.py (switching quartet), pair.py, mirror.py,
-                         ring.py (the tap ring they sit in)
-    sibrf/sizing/        hand calculations: switch on-resistance, the pair's gm and offset, the mirror's ratio, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
+                         resistors.py (resistor arrays), ring.py (guard rings and the ring manifest)
+    sibrf/checks/        rings.py: the ring check (GDS against the ring manifest)
+    sibrf/sizing/        hand calculations: switch on-resistance, the pair's gm and offset, the mirror's ratio, resistor arrays, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
     sibrf/bench/         fft.py: the conv figures from a record
     sibrf/view.py        pictures of layouts for the docs (`make views`)
