@@ -11,8 +11,10 @@ export OMP_NUM_THREADS := 1
 # configurations that CI judges whole (signoff/NAME.toml)
 CONFIGS := primitives-sky130 primitives-sg13g2
 # test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
-SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130 pair_ring_sky130
-SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2 pair_ring_sg13g2
+SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130 pair_ring_sky130 \
+                res_50_sky130 res_ratio_sky130
+SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2 pair_ring_sg13g2 \
+                res_50_sg13g2 res_ratio_sg13g2
 GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
 SRC := $(shell find sibrf -name '*.py')
 

@@ -5,7 +5,7 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 onwards from the resistors and rings (doc/resistors.md, doc/rings.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
 benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
@@ -381,6 +381,38 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        (doc/mirror.md). Every other row held at the crossings of both kits, but for the typical
        gm windows, which are defined at 27 C.
      - listed miss
+   * - Q9
+     - The up-mixer's sizing (sibrf.sizing.upmixer) takes each resistor's corner value from the
+       sheet resistance alone: no temperature coefficient, no width offset, and on SKY130 a head
+       term divided by w and scaled with the sheet. Against the kits' model cards (``kit.res_ohm``,
+       matched to ngspice within 15 ppm) the SG13G2 rsil units read +13.3 and +16.3 % at ss_hot and
+       -23.3 and -20.8 % at ff_cold; the SKY130 units 2p85 and 5p73 +1.15 and +0.90 % at tt, -0.92
+       and -0.91 % at ss_hot, +2.59 and +1.95 % at ff_cold.
+     - B
+     - None yet: the sizing's hand figures are off by these amounts at the corners, while every
+       bench simulates the kits' models. The sizing should take ``kit.res_ohm``; on SG13G2, where
+       the error is large, with the SG13G2 sizing (issue 21).
+     - tests/test_kit_sky130.py and tests/test_kit_sg13g2.py hold ``res_ohm`` to ngspice at each
+       locked corner
+     - open
+   * - Q10
+     - signoff's DRC checks none of the SKY130 res_high_po head rules licon.1b, 1c and 2c (the
+       0.19 by 2.0 um slots and their spacing), rpm.1g to 1k (slots per width) and npc.5: Magic
+       derives the head contact from poly and markers and ignores the licons under rpm, and the
+       KLayout deck has only the generic licon checks. A head drawn against them would pass.
+     - B
+     - The maker draws them by construction; no pending row can carry it, since signoff passes
+       the cells.
+     - tests/test_kit_sky130.py asserts slot size, count and spacing and the npc enclosure of each
+       width
+     - covered by the kit's own tests only
+   * - Q11
+     - The SKY130 resistor units share one psdm and one rpm only at exactly the maker's pitch
+       (w + 480 nm); units 0 to 840 nm farther apart break psd.2 or rpm.2.
+     - C
+     - The array places units at the pitch alone and has no spacing parameter.
+     - tests/test_kit_sky130.py (pitch exact, 5 nm closer, 5 nm farther)
+     - fixed
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

@@ -71,11 +71,13 @@ def test_head_nets_refuses_unknown_connection_and_missing_letter():
         res.head_nets("xAx", {"A": ("series", "P", "N"), "B": ("series", "Q", "R")})
 
 
-def test_tracks_once_each_vss_left_out():
-    assert res.tracks(["VSS", "P", "P", "Q", "VSS"]) == ["P", "Q"]
-    assert res.tracks(["P", "Q"], ["Q", "P"]) == ["Q", "P"]
-    with pytest.raises(ValueError, match="track order"):
-        res.tracks(["P", "Q"], ["P"])
+def test_pack_shares_a_level_where_spans_keep_apart():
+    assert res.pack({"P": [0, 100], "Q": [400, 500]}, 300) == {"P": 0, "Q": 0}
+    assert res.pack({"P": [0, 100], "Q": [399, 500]}, 300) == {"P": 0, "Q": 1}
+    # either order of the same spans
+    assert res.pack({"Q": [0, 100], "P": [399, 500]}, 300) == {"Q": 0, "P": 1}
+    assert res.pack({"W": [0, 1000], "X": [100, 200], "Y": [600, 700]}, 300) == {"W": 0, "X": 1, "Y": 1}
+    assert res.pack({}, 300) == {}
 
 
 def write(tmp_path, text):

@@ -18,7 +18,9 @@ res = "high"
 
 
 def prm(letters, pattern, kind="res_high_po", w=2850, l=3950):
-    return {"cell": "r", "kind": kind, "w_nm": w, "l_nm": l, "pattern": pattern, "letters": letters}
+    ports = sorted({e for _, e1, e2 in letters.values() for e in (e1, e2)}) + ["VSS"]
+    return {"cell": "r", "kind": kind, "w_nm": w, "l_nm": l, "pattern": pattern, "letters": letters,
+            "ports": ports}
 
 
 def test_corners_read_from_the_limits_file(tmp_path):
@@ -87,7 +89,7 @@ def test_one_letter_has_no_ratio():
     assert fig["ratio"] is None
     assert set(fig["corners"]) == {"tt", "ss_hot", "ff_cold"}
     # hand figure of res_50_sky130: 49.98 ohm at tt (four units of 199.9 ohm in parallel)
-    assert fig["corners"]["tt"]["A"] == pytest.approx(49.98, abs=0.01)
+    assert fig["corners"]["tt"]["A"]["schematic"] == pytest.approx(49.98, abs=0.01)
 
 
 def test_command_line(tmp_path, capsys):
@@ -96,5 +98,53 @@ def test_command_line(tmp_path, capsys):
                  'ports = ["P", "N", "VSS"]\n[letters]\nA = {connect = "parallel", ends = ["P", "N"]}\n')
     assert hand.main([str(p)]) == 0
     out = capsys.readouterr().out
-    assert "tt" in out and "R_A 50.00 ohm" in out
+    assert "tt       R_A 50.002 / 52.289" in out
     assert hand.main([str(tmp_path / "none.toml")]) == 1
+
+
+# EXTRACTED VIEW
+from sibrf.primitives import resistors as res_cell  # noqa: E402
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def case(cell):
+    return res_cell.load_params(CASES / cell / "params.toml")
+
+
+# Extracted figures at tt from `signoff sim signoff/primitives-K.toml res res_ratio` (Magic's rc
+# netlist of the committed layouts): r_ohm, r_a_ohm, r_b_ohm.
+MAGIC = {"res_50_sky130": {"A": 50.128}, "res_50_sg13g2": {"A": 49.976},
+         "res_ratio_sky130": {"A": 1192.7, "B": 2383.8}, "res_ratio_sg13g2": {"A": 1345.2, "B": 2689.6}}
+
+
+@pytest.mark.parametrize("cell", sorted(MAGIC))
+def test_extracted_hand_figure_against_magic(cell):
+    p = case(cell)
+    kit = kits.get(p["kit"])
+    for letter, r in MAGIC[cell].items():
+        assert hand.letter_ohm(kit, p, letter, view="extracted") == pytest.approx(r, rel=0.003)
+
+
+def test_sg13g2_extraction_trades_the_model_heads_for_contacts():
+    p = case("res_50_sg13g2")
+    kit = kits.get("sg13g2")
+    # two units of w = 2 um: model heads 2 x 4.5 ohm um / 2 um each; six Cont of 15 ohm a head
+    assert hand.model_heads(kit, p, "typical", 27.0) == pytest.approx(4.5)
+    assert hand.wiring_of(kit, p, "A")["unit"] == pytest.approx(2 * 15.0 / 6)
+    sch = hand.letter_ohm(kit, p, "A")
+    ext = hand.letter_ohm(kit, p, "A", view="extracted")
+    assert 2.0 < ext - sch < 2.6  # (5.0 - 4.5) / 2 of cuts, and the vias, stubs and tracks
+
+
+def test_sky130_extraction_keeps_the_model_heads():
+    kit = kits.get("sky130")
+    with pytest.raises(hand.ResistorError, match="keeps the model's heads"):
+        hand.model_heads(kit, case("res_50_sky130"), "typical", 27.0)
+    w = hand.wiring_of(kit, case("res_ratio_sky130"), "B")
+    assert w["branches"] == [] and w["series"] > 0
+
+
+def test_unknown_view_fails():
+    with pytest.raises(hand.ResistorError, match="view"):
+        hand.letter_ohm(kits.get("sky130"), case("res_50_sky130"), "A", view="layout")

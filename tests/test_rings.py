@@ -453,3 +453,15 @@ def test_resistor_bodies_are_poly_under_the_marker():
     assert rings.count_devices(k, k.layout, top, box, "res") == 2
     assert rings.count_devices(k, k.layout, top, box, "mos") == 1
     assert rings.count_devices(k, k.layout, top, db.Box(500, -1000, 4000, 6000), "res") == 1
+
+
+@pytest.mark.parametrize("kit_name, cut, space", [("sky130", "mcon", 190), ("sky130", "licon", 170),
+                                                  ("sg13g2", "cont", 180)])
+def test_ring_corners_keep_the_cut_spacing_at_every_size(kit_name, cut, space):
+    # res_50_sky130 at one height put the side strips' mcons 120 nm from the top strip's (ct.2)
+    for h in range(3000, 3400, 5):
+        kit = kits.get(kit_name)
+        top = kit.new_cell("r")
+        ring.draw(kit, top, "ptap", db.Box(0, 0, 4000, h))
+        cuts = db.Region(top.begin_shapes_rec(kit.layer(cut)))
+        assert cuts.space_check(space).is_empty(), f"{cut} closer than {space} nm at height {h}"

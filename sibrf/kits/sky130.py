@@ -297,7 +297,9 @@ class Sky130(Kit):
             rect(a, a + lic, across, across + lic, "licon")
         rect(along[0] - r("li_enc1"), along[-1] + lic + r("li_enc1"), across, across + lic, "li")
         la0, la1 = along[0] - r("li_enc1"), along[-1] + lic + r("li_enc1")
-        mc = fit_cuts(la1 - la0, r("mcon"), r("mcon_s"), 0, self.GRID)
+        # mcons 70 nm in from the li's ends: in a ring corner the strip abuts another, whose mcons lie
+        # 120 nm inside it, and the two must keep ct.2
+        mc = fit_cuts(la1 - la0, r("mcon"), r("mcon_s"), max(0, r("mcon_s") - across), self.GRID)
         for a in mc:
             rect(la0 + a, la0 + a + r("mcon"), across, across + r("mcon"), "mcon")
         m = rect(la0 + mc[0] - r("m1_mcon_enc1"), la0 + mc[-1] + r("mcon") + r("m1_mcon_enc1"),

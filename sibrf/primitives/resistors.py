@@ -10,6 +10,7 @@ meet their nets on met2 tracks below and above the row; dummies ('x') tie both h
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass
 
 from .._db import db
 from .. import kits, place
@@ -67,25 +68,52 @@ def head_nets(pattern: str, letters: dict) -> list[tuple[str, str]]:
     return out
 
 
-def tracks(nets: list[str], side_order: list[str] | None = None) -> list[str]:
-    """Net of every track on one side, nearest the row first: each net once, in order of first use
-    from the left, VSS left out (dummies reach the ring directly)."""
-    seen: list[str] = []
-    for n in nets:
-        if n != "VSS" and n not in seen:
-            seen.append(n)
-    if side_order:
-        if sorted(side_order) != sorted(seen):
-            raise ValueError(f"track order {side_order} does not name the side's nets {seen}")
-        return list(side_order)
-    return seen
+def pack(spans: dict, space: int) -> dict:
+    """Track level of each net on one side, 0 nearest the row: each net, taken from the left, on
+    the nearest level where its span [x0, x1] keeps `space` from every span already there."""
+    levels: list = []
+    out = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[1][1], kv[0])):
+        for k, taken in enumerate(levels):
+            if all(x1 + space <= a or b + space <= x0 for a, b in taken):
+                break
+        else:
+            k = len(levels)
+            levels.append([])
+        levels[k].append((x0, x1))
+        out[net] = k
+    return out
 
 
-def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list,
-         name: str = "res", group: str = "resistors", groups: list | None = None) -> "db.Cell":
-    """Draw the array into kit.layout and return its top cell. A net that ends heads on both sides
-    (two letters in a chain) is joined from its lower track to its upper one by a met3 strap. When
-    `groups` is a list, the array's ring group (named `group`) is appended to it."""
+@dataclass
+class Route:
+    """Where the generator puts the units, heads and tracks: the device, its pitch, each slot's
+    (lower, upper) head net, each side's track span and level per net, and the x of each met3 strap."""
+    dev: object
+    pitch: int
+    row: str
+    nets: list
+    span: dict
+    level: dict
+    strap: dict
+
+    def head(self, side: str) -> "db.Box":
+        return self.dev.boxes("a" if side == "lower" else "b", "met1")[0]
+
+    def track_y(self, side: str, net: str) -> tuple[int, int]:
+        k = self.level[side][net]
+        if side == "lower":
+            y1 = self.head("lower").bottom - HEAD_TO_TRACK - k * (TRACK_W + TRACK_S)
+            return y1 - TRACK_W, y1
+        y0 = self.head("upper").top + HEAD_TO_TRACK + k * (TRACK_W + TRACK_S)
+        return y0, y0 + TRACK_W
+
+    def depth(self, side: str) -> int:
+        return max(self.level[side].values(), default=-1) + 1
+
+
+def route(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list) -> Route:
+    """The array's plan, before anything but the unit is drawn."""
     row = place.parse(pattern)
     if len(row) != 1:
         raise place.PatternError(f"resistor array pattern {pattern!r}: an array is drawn in one row")
@@ -93,38 +121,58 @@ def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: lis
     dev = kit.resistor(kind, w, l)
     pitch = dev.params["pitch"]
     nets = head_nets(pattern, letters)
-    lower, upper = [n[0] for n in nets], [n[1] for n in nets]
-    t_lo, t_hi = tracks(lower), tracks(upper)
+    heads = {"lower": dev.boxes("a", "met1")[0], "upper": dev.boxes("b", "met1")[0]}
+    # each net's track: from its leftmost head to its rightmost, and to the strap of a net on both sides
+    span: dict = {"lower": {}, "upper": {}}
+    for i, ch in enumerate(row):
+        if ch == place.DUMMY:
+            continue
+        for side, net in (("lower", nets[i][0]), ("upper", nets[i][1])):
+            x0, x1 = i * pitch + heads[side].left, i * pitch + heads[side].right
+            s0 = span[side].setdefault(net, [x0, x1])
+            s0[0], s0[1] = min(s0[0], x0), max(s0[1], x1)
+    strap = {}
+    for net in sorted(set(span["lower"]) & set(span["upper"])):
+        x0 = min(span["lower"][net][0], span["upper"][net][0])
+        strap[net] = x0
+        for side in span:
+            s0 = span[side][net]
+            s0[0], s0[1] = min(s0[0], x0), max(s0[1], x0 + TRACK_W)
     for p in ports:
-        if p != "VSS" and p not in t_lo + t_hi:
+        if p != "VSS" and p not in span["lower"] and p not in span["upper"]:
             raise ValueError(f"port {p} is no end of a resistor of the array")
+    level = {side: pack(span[side], TRACK_S) for side in span}
+    return Route(dev, pitch, row, nets, span, level, strap)
 
-    top = kit.new_cell(name)
-    a = dev.boxes("a", "met1")[0]
-    b = dev.boxes("b", "met1")[0]
+
+def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list,
+         name: str = "res", group: str = "resistors", groups: list | None = None) -> "db.Cell":
+    """Draw the array into kit.layout and return its top cell. A net that ends heads on both sides
+    (two letters in a chain) is joined from its lower track to its upper one by a met3 strap. When
+    `groups` is a list, the array's ring group (named `group`) is appended to it."""
+    rt = route(kit, kind, w, l, pattern, letters, ports)
+    dev, pitch, row, nets, span, strap = rt.dev, rt.pitch, rt.row, rt.nets, rt.span, rt.strap
+    a, b = rt.head("lower"), rt.head("upper")
+    track_y = rt.track_y
     n = len(row)
-    x_end = (n - 1) * pitch
     bb = dev.params["bbox"]
 
-    def track_y(side, k):
-        if side == "lower":
-            y1 = a.bottom - HEAD_TO_TRACK - k * (TRACK_W + TRACK_S)
-            return y1 - TRACK_W, y1
-        y0 = b.top + HEAD_TO_TRACK + k * (TRACK_W + TRACK_S)
-        return y0, y0 + TRACK_W
-
-    # ring: around the tracks and the units' keep-out
+    # RING
+    top = kit.new_cell(name)
     keep = dev.params["keep"]
-    lo_y = track_y("lower", len(t_lo) - 1)[0] - TRACK_TO_RING if t_lo else a.bottom - TRACK_TO_RING
-    hi_y = track_y("upper", len(t_hi) - 1)[1] + TRACK_TO_RING if t_hi else b.top + TRACK_TO_RING
-    inner = db.Box(bb.left - keep, min(lo_y, bb.bottom - keep), x_end + bb.right + keep,
-                   max(hi_y, bb.top + keep))
+    deep = {side: rt.depth(side) for side in span}
+    lo_y = a.bottom - HEAD_TO_TRACK - deep["lower"] * (TRACK_W + TRACK_S) + TRACK_S - TRACK_TO_RING
+    hi_y = b.top + HEAD_TO_TRACK + deep["upper"] * (TRACK_W + TRACK_S) - TRACK_S + TRACK_TO_RING
+    if not deep["lower"]:
+        lo_y = a.bottom - TRACK_TO_RING
+    if not deep["upper"]:
+        hi_y = b.top + TRACK_TO_RING
     g = kit.GRID
-    inner = db.Box(inner.left // g * g, inner.bottom // g * g, -(-inner.right // g) * g, -(-inner.top // g) * g)
+    inner = db.Box((bb.left - keep) // g * g, min(lo_y, bb.bottom - keep) // g * g,
+                   -(-((n - 1) * pitch + bb.right + keep) // g) * g, -(-max(hi_y, bb.top + keep) // g) * g)
     m1 = ring.draw(kit, top, "ptap", inner, RING_W)
 
-    # units, their heads' stubs and the tracks
-    span: dict = {}
+    # UNITS AND STUBS
     for i, ch in enumerate(row):
         x = i * pitch
         top.insert(db.CellInstArray(dev.cell.cell_index(), db.Trans(x, 0)))
@@ -133,31 +181,27 @@ def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: lis
             kit.box(top, "met1", ha.left, m1[0].center().y, ha.right, ha.top)
             kit.box(top, "met1", hb.left, hb.bottom, hb.right, m1[1].center().y)
             continue
-        for side, head, net, order in (("lower", ha, nets[i][0], t_lo), ("upper", hb, nets[i][1], t_hi)):
-            y0, y1 = track_y(side, order.index(net))
+        for side, head, net in (("lower", ha, nets[i][0]), ("upper", hb, nets[i][1])):
+            y0, y1 = track_y(side, net)
             if side == "lower":
                 kit.box(top, "met1", head.left, y0, head.right, head.top)
             else:
                 kit.box(top, "met1", head.left, head.bottom, head.right, y1)
             via = kit.via_stack("met1", "met2", head.width(), TRACK_W)
             top.insert(db.CellInstArray(via.cell.cell_index(), db.Trans(head.left, y0)))
-            s = span.setdefault((side, net), [head.left, head.right])
-            s[0], s[1] = min(s[0], head.left), max(s[1], head.right)
-    # nets on both sides: a met3 strap at the net's leftmost head, from track to track
-    v2 = kit.via_stack("met2", "met3", TRACK_W, TRACK_W)
-    for net in [n for n in t_lo if n in t_hi]:
-        x0 = min(span[("lower", net)][0], span[("upper", net)][0])
-        ylo, yhi = track_y("lower", t_lo.index(net)), track_y("upper", t_hi.index(net))
-        kit.box(top, "met3", x0, ylo[0], x0 + TRACK_W, yhi[1])
-        for side, (y0, _) in (("lower", ylo), ("upper", yhi)):
-            top.insert(db.CellInstArray(v2.cell.cell_index(), db.Trans(x0, y0)))
-            s = span[(side, net)]
-            s[0], s[1] = min(s[0], x0), max(s[1], x0 + TRACK_W)
+
+    # TRACKS AND STRAPS
     pins = {"VSS": ("met1", m1[0])}
-    for (side, net), (x0, x1) in span.items():
-        y0, y1 = track_y(side, (t_lo if side == "lower" else t_hi).index(net))
-        box = kit.box(top, "met2", x0, y0, x1, y1)
-        pins.setdefault(net, ("met2", box))
+    for side in span:
+        for net, (x0, x1) in span[side].items():
+            y0, y1 = track_y(side, net)
+            pins.setdefault(net, ("met2", kit.box(top, "met2", x0, y0, x1, y1)))
+    for net, x0 in strap.items():
+        v2 = kit.via_stack("met2", "met3", TRACK_W, TRACK_W)
+        ylo, yhi = track_y("lower", net), track_y("upper", net)
+        kit.box(top, "met3", x0, ylo[0], x0 + TRACK_W, yhi[1])
+        for y0 in (ylo[0], yhi[0]):
+            top.insert(db.CellInstArray(v2.cell.cell_index(), db.Trans(x0, y0)))
     if groups is not None:
         extent = db.Box()
         for i in range(n):
