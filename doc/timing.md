@@ -20,11 +20,14 @@ the fourth at the commit that added it.
 | `signoff run` whole on both primitives configurations side by side, with the pair and mirror test instances (four cells each; spec with the pair's and mirror's 40 samples beside the quad's 20; the quad's fault), at 4fac735 | `signoff run signoff/primitives-K.toml -j 4`, both at once | SKY130 41.4 s wall, 143.7 s CPU; SG13G2 38.2 s wall, 131.3 s CPU; at most 411 MB | not run |
 | the planted faults alone (the quad's and mirror_ratio on each kit), at e586a27 | `signoff run signoff/primitives-K.toml --only faults -j 4`, both at once | SKY130 66 s, SG13G2 56 s (faults group) | not run |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the pair and mirror (634 tests, both configurations whole with two faults each), at fffa3a3 | the same | 146.7 s wall, 322 s CPU | 197.0 s wall, 258 s CPU (`taskset -c 0,1`) |
+| CI on a fresh clone with shared/ beside it, empty HOME, with the resistor arrays, the pair in a double ring and the ring check (803 tests; `make rings` on 14 instances; both configurations whole, seven cells each, three faults each), at 42d2928 | the same | 180.7 s wall, 413 s CPU | 296.3 s wall, 423 s CPU (`taskset -c 0,1`) |
 
 Budget in core-minutes (architecture, section 9): with the pair and mirror, primitives-sky130 takes
 about 2.4 core-minutes of `signoff run` (143.7 s of CPU) and primitives-sg13g2 about 2.2 (131.3 s),
 far inside the CI budget of 60 minutes on 8 cores and 120 minutes on 2. Before, with the quads alone,
 they took 0.3 (15.7 s) and 0.5 (30.1 s).
+With the resistor arrays and the pair in a double ring the whole CI takes 413 s of CPU (6.9
+core-minutes, the fresh-clone row at 42d2928), of which pytest is 83 s of wall time.
 The up-mixer's budget (T, one conv run of the extracted core, at most 45 s) is not measured yet: the
 first up-mixer issue times the conv bench on both kits before layout (review finding R12).
 
