@@ -384,7 +384,7 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
    * - Q9
      - The up-mixer's sizing (sibrf.sizing.upmixer) takes each resistor's corner value from the
        sheet resistance alone: no temperature coefficient, no width offset, and on SKY130 a head
-       term divided by w and scaled with the sheet. Against the kits' model cards (``kit.res_ohm``,
+       term divided by w and scaled with the sheet (its comment said w + 0.156, now corrected). Against the kits' model cards (``kit.res_ohm``,
        matched to ngspice within 15 ppm) the SG13G2 rsil units read +13.3 and +16.3 % at ss_hot and
        -23.3 and -20.8 % at ff_cold; the SKY130 units 2p85 and 5p73 +1.15 and +0.90 % at tt, -0.92
        and -0.91 % at ss_hot, +2.59 and +1.95 % at ff_cold.
@@ -413,6 +413,26 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - The array places units at the pitch alone and has no spacing parameter.
      - tests/test_kit_sky130.py (pitch exact, 5 nm closer, 5 nm farther)
      - fixed
+   * - Q12
+     - On SG13G2 the extracted view of an rsil reads 4.5 % (w = 2 um) to 4.8 % (w = 0.5 um) above
+       the model: signoff writes postsim=1, which drops the model's heads, and Magic's Cont (15 ohm)
+       and Via1 (9 ohm) take their place, at typical values at every corner and without temperature
+       coefficient. Magic's corner values (Cont 8 to 20 ohm) would move the 50 ohm array by about
+       2 %, which no row sees.
+     - B
+     - The 50 ohm test instances are sized on the extracted view (sibrf.sizing.resistors, view
+       extracted); the up-mixer's SG13G2 resistors are not yet (issue 21).
+     - rows res50_* of both primitives configurations; tests/test_resistors_hand.py holds the
+       extracted hand figure to Magic's netlist within 0.3 %
+     - open for the up-mixer
+   * - Q13
+     - In the rc netlist of the SKY130 resistor cells VSS reaches each res_high_po body terminal
+       through 212 to 220 ohm, with 5158 ohm between two bodies. No DC current flows there; a bench
+       at RF would see it as substrate resistance under the resistor.
+     - C
+     - None: it is Magic's extraction of the substrate terminal; the DC rows do not see it.
+     - `signoff extract` of the resistor cells while the maker was built
+     - listed
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

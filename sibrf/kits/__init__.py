@@ -1,7 +1,7 @@
 """Kit layer: ``get(name)`` returns the Kit for "sky130" or "sg13g2".
 
 A Kit gives layers by role, rules as named numbers (nm), and the device makers ``mos``, ``tap``,
-``via_stack`` (and ``resistor`` once built). A name that is no kit of this machine raises KitError.
+``via_stack`` and ``resistor``. A name that is no kit of this machine raises KitError.
 """
 
 from __future__ import annotations

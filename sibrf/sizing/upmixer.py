@@ -63,8 +63,9 @@ SKY130 = KitDesign(
     analog_finger=40.0,
     finger_step=0.01,
     # sky130_fd_pr__res_high_po: rbody rsh 325 ohm/sq, +45 in the high and -48 in the low resistor
-    # corner; head 345.83 ohm um over w + 0.156; leff = l + 0.247 (SKY130 continuous resistor
-    # models and their nom/high/low parameter files)
+    # corner; heads 345.83 ohm um, which resistor_value divides by w (the model divides by
+    # weff + 0.1558 and does not scale it with the sheet: design review Q9); leff = l + 0.247 (SKY130
+    # continuous resistor models and their nom/high/low parameter files)
     res_model="sky130_fd_pr__res_high_po_{w}",
     res_sheet={"tt": 325.0, "ss_hot": 370.0, "ff_cold": 277.0},
     res_end=345.83,
