@@ -117,11 +117,17 @@ class Kit:
         the grid, a finger width under rule gate_w or a gate length under rule poly_w."""
         self.model(kind)
         require(isinstance(nf, int) and nf >= 1, "nf", f"nf = {nf}: at least one finger")
-        for v, rule, what in ((w, "gate_w", "finger width w"), (l, "poly_w", "gate length l")):
+        self.check_sizes(((w, "gate_w", "finger width w"), (l, "poly_w", "gate length l")))
+
+    def check_sizes(self, sizes) -> None:
+        """Raise KitError on a size (value, rule, what) that is no whole number of nm, is off the grid,
+        or lies under its rule; a rule of None asks only the first two."""
+        for v, rule, what in sizes:
             require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
             self.on_grid(v, what)
-            name, text = self.RULES[rule][1].split(":", 1)
-            require(v >= self.rule(rule), name, f"{what} = {v} nm is under {self.rule(rule)} nm:{text}")
+            if rule is not None:
+                name, text = self.RULES[rule][1].split(":", 1)
+                require(v >= self.rule(rule), name, f"{what} = {v} nm is under {self.rule(rule)} nm:{text}")
 
     def check_tap(self, kind: str, w: int, h: int) -> None:
         """Raise KitError on a tap the kit cannot draw: an unknown kind, a size off the grid, or a

@@ -16,7 +16,7 @@ from __future__ import annotations
 
 import math
 
-from .base import Device, Kit, KitError, fit_cuts, require
+from .base import Device, Kit, KitError, fit_cuts
 
 # GDS layer/datatype by role (the kit's layer map, sg13g2.map, and its KLayout layer properties).
 LAYERS = {
@@ -256,11 +256,7 @@ class Sg13g2(Kit):
     def check_res(self, kind: str, w: int, l: int) -> None:
         if kind not in self.RES_KINDS:
             raise KitError(f"kit {self.NAME} has no resistor kind {kind!r}; known: {sorted(self.RES_KINDS)}")
-        for v, rule, what in ((w, "res_w", "resistor width w"), (l, "res_l", "resistor length l")):
-            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
-            self.on_grid(v, what)
-            name, text = self.RULES[rule][1].split(":", 1)
-            require(v >= self.r(rule), name, f"{what} = {v} nm is under {self.r(rule)} nm:{text}")
+        self.check_sizes(((w, "res_w", "resistor width w"), (l, "res_l", "resistor length l")))
 
     def resistor(self, kind: str, w: int, l: int) -> Device:
         """An rsil: one GatPoly strip whose body (x 0..w, y 0..l) lies under RES and PolyRes, with a

@@ -319,14 +319,11 @@ class Sky130(Kit):
     def check_res(self, kind: str, w: int, l: int) -> None:
         if kind not in self.RES_KINDS:
             raise KitError(f"kit {self.NAME} has no resistor kind {kind!r}; known: {sorted(self.RES_KINDS)}")
-        for v, what in ((w, "resistor width w"), (l, "resistor length l")):
-            require(int(v) == v, "grid", f"{what} = {v} nm is not a whole number of nm")
-            self.on_grid(v, what)
+        self.check_sizes(((w, None, "resistor width w"), (l, None, "resistor length l")))
         widths = self.res_widths()
         require(w in widths, "rpm.1b to rpm.1f",
                 f"{kind} comes in widths {sorted(widths)} nm only, not {w} nm")
-        name, text = self.RULES["res_l"][1].split(":", 1)
-        require(l >= self.r("res_l"), name, f"resistor length l = {l} nm is under {self.r('res_l')} nm:{text}")
+        self.check_sizes(((l, "res_l", "resistor length l"),))
 
     def spice_res(self, name: str, a: str, b: str, body: str, kind: str, w: int, l: int) -> str:
         """The line xschem writes for the kit's symbol: the model names the width, L is the length of
