@@ -1,11 +1,4 @@
-"""Unit resistors of one kind, w and l in a row, strapped in series or parallel, inside a p+ ring.
-
-Each letter of the pattern is one resistor made of its units: 'parallel' joins every lower head to
-its first end and every upper head to its second; 'series' chains the units from left to right,
-lower head of the first to the first end, then upper to upper and lower to lower in turn. Heads
-meet their nets on met2 tracks below and above the row; dummies ('x') tie both heads into the ring
-(VSS), which is also the bodies' substrate.
-"""
+"""Unit resistors of one kind, w and l in a row, strapped in series or parallel, inside a p+ ring."""
 
 from __future__ import annotations
 
@@ -147,9 +140,12 @@ def route(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: li
 
 def make(kit, kind: str, w: int, l: int, pattern: str, letters: dict, ports: list,
          name: str = "res", group: str = "resistors", groups: list | None = None) -> "db.Cell":
-    """Draw the array into kit.layout and return its top cell. A net that ends heads on both sides
-    (two letters in a chain) is joined from its lower track to its upper one by a met3 strap. When
-    `groups` is a list, the array's ring group (named `group`) is appended to it."""
+    """Draw the array into kit.layout and return its top cell. Each letter of the pattern is one
+    resistor of its units: 'parallel' joins every lower head to its first end and every upper head
+    to its second; 'series' chains them from left to right, joined above and below in turn. Heads
+    meet their nets on met2 tracks below and above the row; a net on both sides gets a met3 strap
+    between its tracks. Dummies tie both heads into the ring (VSS), which is also the bodies'
+    substrate. When `groups` is a list, the array's ring group (named `group`) is appended to it."""
     rt = route(kit, kind, w, l, pattern, letters, ports)
     dev, pitch, row, nets, span, strap = rt.dev, rt.pitch, rt.row, rt.nets, rt.span, rt.strap
     a, b = rt.head("lower"), rt.head("upper")
