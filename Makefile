@@ -12,13 +12,20 @@ export OMP_NUM_THREADS := 1
 CONFIGS := primitives-sky130 primitives-sg13g2
 # test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
 SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130 pair_ring_sky130 \
-                res_50_sky130 res_ratio_sky130
+                res_50_sky130 res_ratio_sky130 spiral_2n_sky130
 SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2 pair_ring_sg13g2 \
-                res_50_sg13g2 res_ratio_sg13g2
+                res_50_sg13g2 res_ratio_sg13g2 spiral_2n_sg13g2
 GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
+# the spirals, whose rings are their substrate ties: the ring check knows MOS and resistor groups,
+# the spiral check reads each spiral against the record written beside its GDS
+SPIRAL_GDS := $(filter build/gds/spiral_%,$(GDS))
+RING_GDS   := $(filter-out $(SPIRAL_GDS),$(GDS))
+# SG13G2's inductor2 cells: the model under the kit's device name and the cell's own extracted
+# netlist, which signoff judges in place of Magic's (it cannot extract an inductor2)
+INDUCTOR2 := build/inductor2/inductor2.spice build/inductor2/spiral_2n_sg13g2.extracted.spice
 SRC := $(shell find sibrf -name '*.py')
 
-.PHONY: all venv gds rings views pytest signoff test pending clean
+.PHONY: all venv gds rings spirals views pytest signoff test pending clean
 all:
 	$(MAKE) venv
 	$(MAKE) sizing
@@ -32,7 +39,7 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install -q "klayout>=0.30" numpy pytest
 	touch $@
 
-gds: $(GDS)
+gds: $(GDS) $(INDUCTOR2)
 build/gds/quad_%.gds: tests/cases/quad_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.quad $< --out $@
 build/gds/pair_%.gds: tests/cases/pair_%/params.toml $(SRC)
@@ -41,10 +48,21 @@ build/gds/mirror_%.gds: tests/cases/mirror_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.mirror $< --out $@
 build/gds/res_%.gds: tests/cases/res_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.resistors $< --out $@
+# each spiral's record (build/gds/CELL.spiral.toml) is written with its GDS
+build/gds/spiral_%.gds: tests/cases/spiral_%/params.toml $(SRC)
+	$(PY) -m sibrf.primitives.spiral $< --out $@
+build/inductor2/inductor2.spice: build/gds/spiral_2n_sg13g2.gds
+	$(PY) -m sibrf.spiral_model --record build/gds/spiral_2n_sg13g2.spiral.toml --name inductor2 --out $@
+build/inductor2/spiral_2n_sg13g2.extracted.spice: build/gds/spiral_2n_sg13g2.gds
+	$(PY) -m sibrf.primitives.inductor2 --extracted $< --model build/gds/spiral_2n_sg13g2.spiral.toml --out $@
 
 # the ring check on the manifest that each GDS rule writes beside its GDS
 rings: gds
-	@for g in $(GDS); do $(PY) -m sibrf.checks.rings $$g --manifest $${g%.gds}.rings.toml || exit 1; done
+	@for g in $(RING_GDS); do $(PY) -m sibrf.checks.rings $$g --manifest $${g%.gds}.rings.toml || exit 1; done
+
+# the spiral check on each spiral against the record that its generator wrote
+spirals: gds
+	@for g in $(SPIRAL_GDS); do $(PY) -m sibrf.checks.spiral $$g --model $${g%.gds}.spiral.toml || exit 1; done
 
 # pictures for the docs (committed; made by sibrf.view from the built GDS)
 views: $(patsubst %,doc/%.png,$(filter-out %_min,$(SKY130_CELLS) $(SG13G2_CELLS)))
@@ -122,6 +140,7 @@ test:
 	$(MAKE) schematics benches
 	$(MAKE) pytest
 	$(MAKE) rings
+	$(MAKE) spirals
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -5,7 +5,7 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 onwards from the resistors and rings (doc/resistors.md, doc/rings.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 onwards from the spirals (doc/spiral.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
 benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
@@ -40,7 +40,10 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - The spiral takes the kit inductor2's geometry, and its model record the same w, s, d, nr.
      - The spiral-sg13g2 test instance passes LVS with the extracted w, s, d, nr_r equal to the
        record's.
-     - not built yet
+     - fixed on the test instance: spiral_2n_sg13g2 is the SG13_dev PCell and passes lvs in
+       primitives-sg13g2 ("1 devices and 3 ports match"); the kit's deck reads w 4, s 2.097, d 101.052,
+       nr_r 3 against the record's 4, 2.1, 101, 3 (doc/spiral.md); the spiral check counts the
+       TopMetal2 pieces as the deck does; the block is not built
    * - R3
      - A CACE template fails in every signoff run, and a plain deck gets none of CACE's
        conditions.
@@ -96,7 +99,8 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - The spiral check measures DC resistance from the drawing against the model. No bench row
        claims it on SG13G2.
      - The spiral check's test with a spiral one width narrower failing on resistance.
-     - not built yet
+     - fixed: tests/test_spiral_check.py draws each kit's spiral a tenth narrower and the check fails
+       on resistance; primitives-sg13g2 has no resistance row (doc/spiral.md)
    * - R9
      - 89 conv runs per kit at 60 s (SKY130) and 100 s (SG13G2) are about 265 core-minutes. That
        is about 145 min on 8 cores and over 120 min on 2.
@@ -432,6 +436,61 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - C
      - None: it is Magic's extraction of the substrate terminal; the DC rows do not see it.
      - `signoff extract` of the resistor cells while the maker was built
+     - listed
+   * - Q14
+     - The kit's LVS deck compares an inductor2's w, s and d within 5 %. A spiral drawn with its turns
+       10 nm further apart than its record passes LVS (the deck reads s = 2.107 um against 2.1).
+     - B
+     - The spiral check holds w, s and d to 1 dbu on the flats and runs in `make spirals`; the
+       fault spiral of primitives-sg13g2 plants that drawing.
+     - fault spiral (primitives-sg13g2); lvs of the patched copy, run once (doc/spiral.md)
+     - fixed
+   * - Q15
+     - On SG13G2 the cell's own extracted netlist holds the spiral metal's capacitance to the
+       substrate as wiring (52.8 fF), and ``.subckt inductor2`` holds the same capacitance as its
+       oxide capacitance (41.3 fF). A bench that uses both counts it twice and tunes the load low.
+     - A for the SG13G2 block's benches
+     - Not made here, where no bench uses the inductor2 cell. At the SG13G2 block one of the two
+       goes: the composed netlist leaves the spirals' own metal out of its wiring, or the included
+       model leaves out its oxide branch; the block's ac bench against the stated model decides.
+     - none yet
+     - open for the SG13G2 block
+   * - Q16
+     - Magic 8.3.629's resistance extraction segfaults on sky130_fd_pr__res_generic_m5, with or
+       without the spiral's ring, so the SKY130 spiral is extracted with "c". Its met4 leads and via4
+       (0.54 of 9.21 ohm) carry no resistance, and the winding's capacitance to SUB sits on the
+       resistor's body node, which an AC bench on the extracted spiral would not see.
+     - B
+     - The spiral check measures the whole path from the drawing (9.239 ohm, +0.4 %). The row
+       spiral_r_dc stays on signoff/pending with a 'tool:' reason. The block's benches take the
+       spiral's model, not its extraction (plan section 4.3).
+     - rows spiral_r_winding and spiral_r_dc; the rc runs of doc/spiral.md
+     - open (tool)
+   * - Q17
+     - The SKY130 spiral model takes met5 at 0.0285 ohm/sq (the kit's typical r+c parameters), while
+       the kit's res_generic_m5 card at tt reads 0.0275 ohm/sq over w - 0.09 um: the extracted winding
+       reads 1.45 % under the model's.
+     - C
+     - None: within the 5 % that the plan gives the spiral's resistance.
+     - row spiral_r_winding (primitives-sky130)
+     - listed
+   * - Q18
+     - The SKY130 up-mixer schematic gives each spiral a res_generic_m5 of L = 1216 um, the model
+       record's centre line of n closed turns. The drawn body is 1206 um (the pitch between the ends
+       and the two pads left out), and Magic reads 1214 um.
+     - C
+     - For the block's LVS take the primitive's length (sibrf.primitives.spiral.body_length); the
+       schematic's 1216 um lies 0.2 % from Magic's, inside the 1 % that lvs allows.
+     - none yet (the block is not drawn)
+     - open for the SKY130 block
+   * - Q19
+     - In the inductor2 cell Magic finds 17.35 fF, its area term alone: the PCell's nofill markers
+       read as obstructions that hide every metal edge from Magic's fringe. Signoff's floor for the
+       cell's own netlist, half of that, would pass a netlist with a sixth of the spiral's capacitance.
+     - C
+     - The own netlist's capacitance is held to a hand figure from the drawing in
+       tests/test_inductor2.py; the floor is signoff's.
+     - tests/test_inductor2.py
      - listed
 
 Section numbers in the table and below are those of the plan. The cases below were run before

@@ -41,6 +41,14 @@ LAYERS = {
     "met3": (30, 0),
     "met3.pin": (30, 2),
     "met3.label": (30, 25),
+    "topmetal1": (126, 0),
+    "topmetal1.pin": (126, 2),
+    "topmetal1.label": (126, 25),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+    "topmetal2.pin": (134, 2),
+    "topmetal2.label": (134, 25),
+    "ind": (27, 0),      # IND, the inductor marker
     "boundary": (189, 4),
 }
 

@@ -24,7 +24,12 @@ resistance and ratio benches; hand figures `python -m sibrf.sizing.resistors PAR
 Guard rings (`sibrf.primitives.ring`: p+ on VSS and n+ in n-well on VDD, single or nested), the ring
 manifest that every generator writes beside its GDS (build/gds/CELL.rings.toml), and the ring check
 `python -m sibrf.checks.rings GDS --manifest MANIFEST` (`make rings` runs it on every test instance),
-with a pair in a double ring on each kit (tests/cases/pair_ring_K; doc/rings.md). The up-mixer's sizing on both kits: gm/Id
+with a pair in a double ring on each kit (tests/cases/pair_ring_K; doc/rings.md). The 2 nH planar spiral
+(`sibrf.primitives.spiral`: sibrf's own square spiral on SKY130 met5 over met4, extracted as
+sky130_fd_pr__res_generic_m5; the kit's inductor2 PCell on SG13G2, drawn inside `klayout -zz`), its stated
+lumped model (`sibrf.spiral_model`) and the spiral check `python -m sibrf.checks.spiral GDS --model RECORD`
+(`make spirals` runs it on both test instances), with a test instance on each kit (tests/cases/spiral_2n_K;
+doc/spiral.md). The up-mixer's sizing on both kits: gm/Id
 tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
 (`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
 three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
@@ -41,7 +46,7 @@ each, in signoff/pending.
 On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` set):
 
     make          # set up the venv, write the sizing (tables, models, sizes), netlist the schematics and bench bodies, build every layout, run `signoff run` on every configuration
-    make test     # the same, then pytest, the ring check on every test instance, then `signoff run` whole on every configuration; CI runs this
+    make test     # the same, then pytest, the ring check and the spiral check on the test instances, then `signoff run` whole on every configuration; CI runs this
 
 `.ci/run` installs what it uses and calls `make test`.
 
@@ -60,8 +65,9 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/kits/          kit layer: layers, rules (named after the kit's rules), device makers
     sibrf/place.py       unit patterns ("xABCDx/xDCBAx"), centroids, interdigitation, dummies
     sibrf/primitives/    array.py (unit rows, buses, straps), quad.py (switching quartet), pair.py, mirror.py,
-                         resistors.py (resistor arrays), ring.py (guard rings and the ring manifest)
-    sibrf/checks/        rings.py: the ring check (GDS against the ring manifest)
+                         resistors.py (resistor arrays), ring.py (guard rings and the ring manifest),
+                         spiral.py (the planar spiral), inductor2.py (SG13G2: the kit's PCell and its own extracted netlist)
+    sibrf/checks/        rings.py: the ring check (GDS against the ring manifest); spiral.py: the spiral check (GDS against its model record)
     sibrf/sizing/        hand calculations: switch on-resistance, the pair's gm and offset, the mirror's ratio, resistor arrays, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
     sibrf/bench/         fft.py: the conv figures from a record

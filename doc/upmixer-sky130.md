@@ -48,7 +48,10 @@ DUT_path. Two thin tops include each body:
 tests/test_bench_bodies.py holds each pair of tops to the same body and the same bb_multiple,
 holds every body to one rated_load on RFP and one on RFN, and holds the conv body to alter-only
 tone changes. Both benches place the spiral's lumped model (spiral_sky130) in each spiral's place,
-the one stand-in the plan allows, and the rated load from sizes.spice on both sides.
+the one stand-in the plan allows, and the rated load from sizes.spice on both sides. The runs below
+were made before the spiral's drawing (doc/spiral.md) added the outer end's met4 lead to the model:
+its R_dc is now 9.206 ohm, not 9.136, which moves the hand figures by at most 0.02 dB and leaves
+sizes.spice as it was. They were not rerun.
 
 - **conv and conv264.** I baseband cos and Q sin (vbb_pp / 4 peak per side), I-path LO cos and
   Q-path LO -sin (vlo_pk per side around vdd - 0.4 V), so the wanted tone is flo + fbb. One run

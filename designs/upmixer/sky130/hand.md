@@ -18,8 +18,8 @@ Instances after extraction: 212 transistors (156 fingers, 56 dummy fingers), 20 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | gain_ch1 (dB) | >= -3 | 2.53 | 0.70 | 4.53 |
-| gain_ch2 (dB) | >= -3 | 2.32 | 0.19 | 4.76 |
-| gain_ch3 (dB) | >= -3 | 1.79 | -0.52 | 4.54 |
+| gain_ch2 (dB) | >= -3 | 2.31 | 0.18 | 4.75 |
+| gain_ch3 (dB) | >= -3 | 1.79 | -0.52 | 4.53 |
 | flatness (dB) | <= 2 | 0.74 | 1.22 | 0.23 |
 | gain_264, least (dB) | >= -3 | 1.44 | -0.94 | 4.29 |
 | flatness_264 (dB) | <= 2 | 0.94 | 1.34 | 0.36 |
@@ -30,7 +30,7 @@ Instances after extraction: 212 transistors (156 fingers, 56 dummy fingers), 20 
 | sideband_rejection share | >= 0.95 | 1.0000 | 1.0000 | 1.0000 |
 | carrier_suppression_3sigma (dBc) | >= 30 (stretch) | 28.6 | 29.4 | 27.4 |
 | sideband_rejection_3sigma (dBc) | >= 30 (stretch) | 36.7 | 37.1 | 35.9 |
-| bandwidth (GHz) | >= 6 (stretch) | 7.58 | 6.25 | 9.23 |
+| bandwidth (GHz) | >= 6 (stretch) | 7.57 | 6.24 | 9.22 |
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -42,14 +42,14 @@ Instances after extraction: 212 transistors (156 fingers, 56 dummy fingers), 20 
 | converter -3 dB (MHz) | 1488 | 1308 | 1793 |
 | sideband rejection, Q poles 8 % high and 1 % gain, 88 MHz (dBc) | 45.1 | 44.9 | 45.4 |
 | the same at 264 MHz (dBc) | 41.1 | 40.3 | 42.1 |
-| load_r: gain_ch1 drop (dB) | -0.92 | -1.19 | -0.53 |
-| load_r: flatness (dB) | 0.84 | 0.50 | 1.96 |
-| abs Z at flo1 + fbb (ohm) | 79.7 | 73.7 | 85.2 |
-| abs Z at flo2 + fbb (ohm) | 77.8 | 69.4 | 87.4 |
-| abs Z at flo3 + fbb (ohm) | 73.2 | 64.0 | 85.3 |
-| abs Z at flo1 + 3 fbb (ohm) | 79.4 | 72.4 | 86.4 |
-| abs Z at flo2 + 3 fbb (ohm) | 76.5 | 67.7 | 87.2 |
-| abs Z at flo3 + 3 fbb (ohm) | 71.3 | 62.1 | 83.7 |
+| load_r: gain_ch1 drop (dB) | -0.92 | -1.18 | -0.53 |
+| load_r: flatness (dB) | 0.83 | 0.51 | 1.94 |
+| abs Z at flo1 + fbb (ohm) | 79.7 | 73.7 | 85.1 |
+| abs Z at flo2 + fbb (ohm) | 77.7 | 69.4 | 87.4 |
+| abs Z at flo3 + fbb (ohm) | 73.2 | 64.0 | 85.2 |
+| abs Z at flo1 + 3 fbb (ohm) | 79.4 | 72.4 | 86.3 |
+| abs Z at flo2 + 3 fbb (ohm) | 76.5 | 67.7 | 87.1 |
+| abs Z at flo3 + 3 fbb (ohm) | 71.3 | 62.1 | 83.6 |
 
 Headroom at the minimum supply (1.62 V), Vds against Vdsat (V):
 
@@ -59,7 +59,7 @@ Headroom at the minimum supply (1.62 V), Vds against Vdsat (V):
 | input NMOS (M1) | 0.286 / 0.159 | 0.292 / 0.192 | 0.296 / 0.123 |
 | feedback NMOS (M3) | 0.350 / 0.223 | 0.346 / 0.271 | 0.347 / 0.172 |
 | output NMOS (M7) | 0.364 / 0.223 | 0.337 / 0.271 | 0.413 / 0.172 |
-| switch (M11) | 0.901 / 0.103 | 0.918 / 0.132 | 0.851 / 0.062 |
+| switch (M11) | 0.900 / 0.103 | 0.918 / 0.132 | 0.851 / 0.062 |
 
 Mismatch, sigma of each part of a path's dc offset current over 2 i_pk (%):
 
