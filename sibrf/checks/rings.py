@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import _db
 from .._db import db
 from .. import kits
 from ..kits.base import KitError
@@ -74,13 +75,7 @@ def _keys(table: dict, need: dict, where: str) -> None:
 
 def read_gds(path, cell: str):
     p = Path(path)
-    if not p.is_file():
-        raise InputError(f"GDS {p} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(p))
-    except RuntimeError as e:
-        raise InputError(f"GDS {p} cannot be read: {str(e).splitlines()[0]}") from e
+    layout = _db.read_gds(p, InputError)
     tops = {c.name: c for c in layout.top_cells()}
     if cell not in tops:
         raise InputError(f"GDS {p}: top cell {sorted(tops)}, the manifest names {cell}")

@@ -21,8 +21,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import _db
 from .._db import db
 from .. import kits, spiral_model
+from . import rings
 from ..kits.base import KitError
 
 # Tolerances of the plan (section 4.4): w, s and d to 1 dbu on Manhattan edges, so a drawing one
@@ -88,13 +90,7 @@ class Spiral:
 
 def read_gds(path, cell: str | None):
     p = Path(path)
-    if not p.is_file():
-        raise InputError(f"GDS {p} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(p))
-    except RuntimeError as e:
-        raise InputError(f"GDS {p} cannot be read: {str(e).splitlines()[0]}") from e
+    layout = _db.read_gds(p, InputError)
     if abs(layout.dbu - 0.001) > 1e-12:
         raise InputError(f"GDS {p} has dbu {layout.dbu} um; sibrf draws in 1 nm")
     if cell is None:
@@ -108,19 +104,12 @@ def read_gds(path, cell: str | None):
     return layout, found
 
 
-def region(kit, layout, top, role: str) -> "db.Region":
-    ln, dt = kit.LAYERS[role]
-    index = layout.find_layer(ln, dt)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
 def find(kit_name: str, layout, top) -> list:
     """The spirals in `top`, each with its spiral metal, underpass pieces and via cuts."""
     kit = kits.get(kit_name)
     metal_role, under_role, via_role, marker_role = ROLES[kit_name]
-    metal, under, vias, marker = (region(kit, layout, top, r) for r in (metal_role, under_role, via_role, marker_role))
+    metal, under, vias, marker = (rings.region(kit, layout, top, r).merged()
+                                  for r in (metal_role, under_role, via_role, marker_role))
     spirals = []
     for piece in marker.each():
         mine = metal.interacting(db.Region(piece))

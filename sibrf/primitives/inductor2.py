@@ -11,6 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .. import _db
 from .._db import db
 from .. import kits, spiral_model
 from . import array, ring
@@ -220,13 +221,7 @@ def wiring(gds) -> dict:
     at the spiral's centre line between the half of P1 and the half of P2. Returns the cell's name,
     each half's (area um2, free edge um) per layer, and each half's C in F."""
     path = Path(gds)
-    if not path.is_file():
-        raise Inductor2Error(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise Inductor2Error(f"layout {path} cannot be read: {e}") from None
+    layout = _db.read_gds(path, Inductor2Error)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise Inductor2Error(f"layout {path} has {len(tops)} top cells, not one")

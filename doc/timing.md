@@ -21,6 +21,7 @@ the fourth at the commit that added it.
 | the planted faults alone (the quad's and mirror_ratio on each kit), at e586a27 | `signoff run signoff/primitives-K.toml --only faults -j 4`, both at once | SKY130 66 s, SG13G2 56 s (faults group) | not run |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the pair and mirror (634 tests, both configurations whole with two faults each), at fffa3a3 | the same | 146.7 s wall, 322 s CPU | 197.0 s wall, 258 s CPU (`taskset -c 0,1`) |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the resistor arrays, the pair in a double ring and the ring check (803 tests; `make rings` on 14 instances; both configurations whole, seven cells each, three faults each), at 42d2928 | the same | 180.7 s wall, 413 s CPU | 296.3 s wall, 423 s CPU (`taskset -c 0,1`) |
+| CI on a fresh clone with shared/ beside it, empty HOME, with the spirals (919 tests; `make spirals` on both instances, one drawn in `klayout -zz`; both configurations whole, eight cells each, four faults each), at 98a557b | the same | 207.4 s wall, 417 s CPU | 296.4 s wall, 419 s CPU (`taskset -c 0,1`) |
 
 Budget in core-minutes (architecture, section 9): with the pair and mirror, primitives-sky130 takes
 about 2.4 core-minutes of `signoff run` (143.7 s of CPU) and primitives-sg13g2 about 2.2 (131.3 s),
