@@ -1,5 +1,3 @@
-"""The spiral check (sibrf.checks.spiral): its measurement on drawn shapes, each tolerance just
-inside and just past its limit, and the inputs that must fail."""
 import math
 import subprocess
 import sys

@@ -1,18 +1,5 @@
-"""The spiral check: each spiral drawn in a GDS against its model record (plan section 4.4, design
-review R2 and R8).
+"""The spiral check: each spiral drawn in a GDS against its model record (doc/spiral.md)."""
 
-    python -m sibrf.checks.spiral build/gds/spiral_2n_sky130.gds --model build/gds/spiral_2n_sky130.spiral.toml
-
-A spiral is the spiral metal that touches one piece of the kit's spiral marker (SKY130: the met5
-resistor marker over the winding; SG13G2: IND over the inductor2). Rays from its centre (the centre
-of its spiral metal's bounding box) cross its turns; on each ray the check counts the strips and
-measures their widths, the gaps between them and the inner size across the turns. The DC
-resistance is summed from the drawing: each metal piece of the series path, spiral metal and the
-underpass pieces joined to it by via cuts, is taken as a strip of constant width (width and
-centre-line length from its area and perimeter) at the kit's sheet resistance, and each via
-landing as its cuts in parallel. It exits 1 on any disagreement with the record and 2 on a missing
-or unreadable GDS or record, or a GDS in which it finds no spiral.
-"""
 from __future__ import annotations
 
 import argparse
