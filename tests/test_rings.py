@@ -121,7 +121,7 @@ def test_manifest_is_written_from_the_placed_devices(built, kit):
     assert m["kit"] == kit and m["cell"] == f"pair_ring_{kit}"
     (g,) = m["group"]
     assert g["name"] == "pair" and g["devices"] == "mos"
-    assert g["count"] == 8 * 2  # xABx/xBAx, two fingers each, dummies included
+    assert g["count"] == 4 * 2 + 4  # xABx/xBAx, two fingers a unit, one finger a dummy
     assert g["rings"] == [{"kind": "ptap", "net": "VSS"}, {"kind": "ntap", "net": "VDD"}]
     q = rings.read_manifest(ring.manifest_path(built[("quad", kit)]))
     assert q["group"][0]["rings"] == [{"kind": "ptap", "net": "VSS"}]
@@ -363,12 +363,12 @@ def test_ring_on_an_unlabelled_net_fails(built, capsys, tmp_path, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("count", [15, 17])
+@pytest.mark.parametrize("count", [11, 13])
 def test_wrong_count_fails(built, capsys, tmp_path, kit, count):
     gds, man = copy(built, "pair_ring", kit, tmp_path)
-    manifest_with(man, "count = 16", f"count = {count}")
+    manifest_with(man, "count = 12", f"count = {count}")
     code, out, _ = check(capsys, gds, man)
-    assert code == 1 and f"16 gates in box_um, the manifest says {count}: the group is not found" in out
+    assert code == 1 and f"12 gates in box_um, the manifest says {count}: the group is not found" in out
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -379,18 +379,18 @@ def test_box_that_misses_a_column_fails(built, capsys, tmp_path, kit):
     manifest_with(man, f"box_um = [{x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}]",
                   f"box_um = [{x0 + 1.0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}]")
     code, out, _ = check(capsys, gds, man)
-    assert code == 1 and "gates in box_um, the manifest says 16: the group is not found" in out
+    assert code == 1 and "gates in box_um, the manifest says 12: the group is not found" in out
 
 
 def test_two_groups_each_get_a_line(built, capsys, tmp_path):
     gds, man = copy(built, "pair_ring", "sky130", tmp_path)
     text = man.read_text()
     group = text[text.index("[[group]]"):]
-    man.write_text(text + "\n" + group.replace('name = "pair"', 'name = "again"').replace("count = 16", "count = 9"))
+    man.write_text(text + "\n" + group.replace('name = "pair"', 'name = "again"').replace("count = 12", "count = 9"))
     code, out, _ = check(capsys, gds, man)
     lines = out.splitlines()
     assert code == 1 and len(lines) == 3
-    assert ": ok, " in lines[0] and "group again: FAIL 16 gates" in lines[1]
+    assert ": ok, " in lines[0] and "group again: FAIL 12 gates" in lines[1]
     assert lines[2] == "rings: 2 groups checked, 1 failed"
 
 
@@ -400,9 +400,9 @@ def test_two_groups_each_get_a_line(built, capsys, tmp_path):
 BAD_MANIFESTS = [
     ("garbled", lambda t: t.replace("[[group]]", "[[group"), "is not TOML"),
     ("no group", lambda t: t[:t.index("[[group]]")] + "group = []\n", "lists no group"),
-    ("missing key", lambda t: t.replace("count = 16\n", ""), "count is missing"),
-    ("wrong type", lambda t: t.replace("count = 16", 'count = "16"'), "count = '16' is no int"),
-    ("unknown key", lambda t: t.replace("count = 16", "count = 16\nring = 1"), "unknown keys"),
+    ("missing key", lambda t: t.replace("count = 12\n", ""), "count is missing"),
+    ("wrong type", lambda t: t.replace("count = 12", 'count = "12"'), "count = '12' is no int"),
+    ("unknown key", lambda t: t.replace("count = 12", "count = 12\nring = 1"), "unknown keys"),
     ("short box", lambda t: t.replace("box_um = [", "box_um = [1.0, "), "box_um"),
     ("devices", lambda t: t.replace('devices = "mos"', 'devices = "cap"'), "devices"),
     ("ring kind", lambda t: t.replace('kind = "ntap"', 'kind = "dtap"'), "ring kind 'dtap'"),

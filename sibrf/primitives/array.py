@@ -50,7 +50,7 @@ def unit_widths(rows: list[str], wf: dict) -> list[list[int]]:
 
 def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
          gate_buses: list, sd_buses: list, ports: list, rings=RINGS, group: str = "array",
-         groups: list | None = None) -> "db.Cell":
+         groups: list | None = None, dummy_nf: int | None = 1) -> "db.Cell":
     """Draw the unit array of `pattern` into kit.layout and return its top cell.
 
     `nets` maps each letter to its (drain, gate, source) nets and `wf` to its finger width. With two
@@ -60,7 +60,9 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     row). A net with more than one bus is joined by met3 straps at both sides, and its pin is on the
     left strap; any other pin is on its bus. `rings` are (kind, net) from inside out; the inner one
     is the p+ ring on VSS, which also takes the dummies, and each ring's pin is on its lower strip.
-    When `groups` is a list, the array's ring group (named `group`) is appended to it.
+    When `groups` is a list, the array's ring group (named `group`) is appended to it. A dummy is
+    `dummy_nf` fingers of its neighbour's finger width and the array's length (None: a whole unit
+    of nf fingers).
     """
     rings = [tuple(r) for r in rings]
     if not rings or rings[0] != ("ptap", "VSS"):
@@ -80,15 +82,22 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     two = len(rows) == 2
     widths = unit_widths(rows, wf)
     # make (and so check) every unit device first
-    devs = [[kit.mos(kit.NMOS, w, l, nf) for w in row] for row in widths]
-    wd = devs[0][0].params["width"]
-    pitch = wd + kit.rule("diff_s")
+    if dummy_nf is not None and (not isinstance(dummy_nf, int) or isinstance(dummy_nf, bool) or dummy_nf < 1):
+        raise place.PatternError(f"{name}: dummy_nf = {dummy_nf!r}; give a whole number of at least 1, or None")
+    dnf = nf if dummy_nf is None else dummy_nf
+    devs = [[kit.mos(kit.NMOS, w, l, dnf if ch == place.DUMMY else nf) for w, ch in zip(wr, row)]
+            for wr, row in zip(widths, rows)]
+    wd = max(d.params["width"] for r, row in zip(devs, rows) for d, ch in zip(r, row) if ch != place.DUMMY)
     ncol = len(rows[0])
-    xa = ncol * pitch - kit.rule("diff_s")  # array width
+    # each column as wide as its widest device; the columns of both rows line up
+    col_w = [max(r[c].params["width"] for r in devs) for c in range(ncol)]
+    col_x = [sum(col_w[:c]) + c * kit.rule("diff_s") for c in range(ncol)]
+    xa = col_x[-1] + col_w[-1]  # array width
     gtop = max(d.params["gate_top"] for r in devs for d in r)
 
     # gate stubs: offset from the gate strip's centre, within the narrowest strip
-    g_w = min(d.boxes("g", "met1")[0].width() for r in devs for d in r)
+    g_w = min(d.boxes("g", "met1")[0].width() for r, row in zip(devs, rows) for d, ch in zip(r, row)
+              if ch != place.DUMMY)
     off = max(0, min(STUB_OFF, (g_w - STUB_W) // 2)) // kit.GRID * kit.GRID
     if two and 2 * off < STUB_W + kit.rule("m1_s"):
         # too narrow to pass two stubs apart on the strip: both rows' stubs of a column share one
@@ -151,14 +160,14 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
         kit.n_implant(top, db.Box(0, y0, xa, y1))
         for c, ch in enumerate(row):
             dev = devs[r][c]
-            x = c * pitch
+            x = col_x[c]
             t = db.Trans(db.Trans.M0, x, 2 * mid) if upper else db.Trans(x, 0)
             top.insert(db.CellInstArray(dev.cell.cell_index(), t))
             extent += dev.cell.bbox().transformed(t)
             gate = dev.boxes("g", "met1")[0]
             if ch == place.DUMMY:
                 # gate, source and drain in one met1 block, down into the ring strip's met1
-                box("met1", x, ring_y0 - RING_W // 2, x + wd, gate.top, upper)
+                box("met1", x, ring_y0 - RING_W // 2, x + dev.params["width"], gate.top, upper)
                 continue
             dnet, gnet, snet = nets[ch]
             # gate stub to its bus
@@ -213,7 +222,7 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
             raise place.PatternError(f"{name}: the {kind} ring's net {net} is also a bus of the array")
         pins[net] = ("met1", m1[0])
     if groups is not None:
-        gates = sum(nf for row in rows for _ in row)
+        gates = sum(dnf if ch == place.DUMMY else nf for row in rows for ch in row)
         groups.append(ring.Group(group, extent, "mos", gates, rings))
     for n in ports:
         role, b = pins[n]
