@@ -5,7 +5,7 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 onwards from the spirals (doc/spiral.md). W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 to Q19 from the spirals (doc/spiral.md), Q20 from the finger study (doc/upmixer-sizing.md, "Fingers"). M6, M7 and Y1 to Y5 are the plan's own review rows (sibrf: design review of the architecture) that the finger study answers. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
 benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
@@ -315,19 +315,23 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - pair_1_sky130 keeps the sizing's W, L and units but draws each unit as five fingers of
        6.25 um (10.80 and 9.59 mS extracted). The up-mixer's SKY130 sizing still has fingers of
        31.25 um (M1, M2), 19.82 um (M3, M4, M7, M8), 31.17 um (the bias NMOS MNB, MNP) and 30.77 um
-       (the source and bias PMOS), so its layout must finger them.
+       (the source and bias PMOS). The finger study (M6) keeps them: the loss stays inside what
+       the converter's rows allow, and a conv run with the long finger's source resistance moved
+       no row by more than 0.71 dB.
      - pair_gm and pair_gm_typ in primitives-sky130 (doc/pair.md). tests/test_pair_schematic.py
-       holds the unit's W, not its finger, to the sizing.
-     - fixed for the test instance; open for the up-mixer's SKY130 sizing (layout issue)
+       holds the unit's W, not its finger, to the sizing. The sweep of doc/pair.md, "Finger width".
+     - fixed for the test instance; decided for the up-mixer's sizing (M6), to be confirmed on the
+       extracted core
    * - Q2
      - The same extraction gives a 19.82 um column of the SKY130 mirror about 97 ohm against 11
        ohm by hand. The extracted ratio error reads near 0 instead of about 0.25 %, and V(REF)
        33 mV above the schematic.
      - B
      - The mirror's hand figures carry a third view (as Magic extracts), and its rows hold both.
-       The test instance keeps the sizing's finger until the sizing is fingered (Q1).
-     - mirror_vref and mirror_ratio_err in primitives-sky130 (doc/mirror.md).
-     - held by the rows; open with Q1
+       The finger study keeps the sizing's finger (the ratio error moves both paths alike).
+     - mirror_vref and mirror_ratio_err in primitives-sky130 (doc/mirror.md); the sweep of
+       doc/mirror.md, "Finger width".
+     - held by the rows
    * - Q3
      - The pair bench's dc sweep of vid cost 35 s a run on the extracted SKY130 pair (374 s for the
        43 runs of the configuration). Its first replacement, an unbounded servo, found a second
@@ -492,6 +496,80 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        tests/test_inductor2.py; the floor is signoff's.
      - tests/test_inductor2.py
      - listed
+   * - Q20
+     - The finger sweep is DC, so it cannot see the poly gate's resistance, which grows with the
+       finger. Twelve SKY130 fingers of 19.82 um (M3 and M7 of one side), each about 640 ohm
+       contacted at one end, give node X 53 ohm in series with about 0.7 pF: a pole near 4.3 GHz
+       against a converter loop of 1.3 to 1.8 GHz, up to about 20 degrees of its phase.
+     - B
+     - Not made here. The converter's own bench on the extracted vi_converter (fbb and 3 fbb) and
+       the extracted core's runs show it; if it costs a row, the mirror group goes to two fingers of
+       9.91 um (a pole near 17 GHz) through the sizing's finger table, never by hand.
+     - none yet (no converter layout)
+     - open for the SKY130 converter layout
+   * - M6
+     - The SKY130 core at fingers of at most 6.25 um (all but the switches) holds N = 716 against
+       212, and one conv run took 181.9 s against 36.5 s side by side, against T <= 45 s.
+     - A
+     - The finger is chosen per group from a sweep of the pair and the mirror at the sizing's units
+       (sibrf.sizing.fingers on designs/upmixer/K/fingers.csv), short only where the error reaches
+       what a row allows. Every group keeps its finger on both kits; one-finger dummies bring N to
+       190 (SKY130) and 773 (SG13G2).
+     - doc/pair.md and doc/mirror.md, "Finger width"; doc/upmixer-sizing.md, "Fingers";
+       tests/test_fingers.py; T under CI's load in doc/timing.md
+     - fixed on SKY130 (T under 45 s); open on SG13G2 (issue of the SG13G2 fit)
+   * - M7
+     - Magic 8.3.629 exits 139 in ``extract do resistance`` on the flattened spiral_2n_sky130, so no
+       cell with a SKY130 spiral can be extracted with resistance.
+     - B
+     - Such cells take "c"; spiral_r_dc stays 'tool:' while spiral_r_winding and the spiral check
+       stand in (Q16).
+     - the primitives-sky130 run (spiral_r_winding met, spiral_r_dc open with its 'tool:' reason)
+     - open (tool), as Q16
+   * - Y1
+     - Under CI's load one run is slower than on a quiet machine, so a T measured quietly can pass
+       45 s while CI runs past its time.
+     - A
+     - T is measured with CI's own run beside it (doc/timing.md, "Fingers under load").
+     - doc/timing.md, "Fingers under load"
+     - see doc/timing.md: SKY130 within 45 s, SG13G2 not
+   * - Y2
+     - SG13G2 was to reach N of about 600 by fewer, wider fingers, which its 10 um finger limit bars;
+       one-finger dummies alone leave N near 780.
+     - B
+     - The SG13G2 pair and mirror were swept (3.24 to 9.72 um): the error against the schematic is
+       1.2 to 1.6% at every finger, so a shorter finger gains nothing and a longer one cannot be
+       drawn. N = 773 at the chosen fingers; the remaining gap goes to the SG13G2 fit issue.
+     - doc/pair.md and doc/mirror.md, "Finger width"; doc/timing.md
+     - open for the SG13G2 fit issue
+   * - Y3
+     - A finger admitted by the pair's gm and offset alone can move ff_cold flatness by 0.2 dB, and
+       load_r_flatness is caught by only 0.17 dB.
+     - B
+     - The finger is admitted by the up-mixer's rows, not the pair's. On SKY130's expected view the
+       long finger's source resistance moved flatness_264 at ff_cold by +0.002 dB and flatness at
+       ss_hot by +0.006 dB. The hand rule for HD3 does not give its sense (hd3_264 -0.23 dB, hd3 at
+       ss_hot +0.71 dB against about +1.0 by hand), so the extracted core must still be run against
+       the shortest finger, nominal and faulted.
+     - doc/upmixer-sizing.md, "Fingers" (doc/probes/finger_rs.py)
+     - open until the extracted core
+   * - Y4
+     - The spiral's resistance row is parked as 'tool:' although under "c" Magic still extracts
+       res_generic_m5 with its w and l.
+     - B
+     - The row stays 'tool:'; spiral_r_winding is measured on the "c" view and the spiral check
+       measures the whole path.
+     - rows spiral_r_winding and spiral_r_dc (primitives-sky130); ``make spirals``
+     - held by the rows
+   * - Y5
+     - SKY130's 31.25 um splits into 1, 2, 5 or 10 fingers on the 5 nm grid, so 10, 15 and 20 um
+       points cannot be drawn, and a cap applied as ceil(W / cap) counts N from fingers the kit
+       refuses.
+     - C
+     - The sweep takes the on-grid divisors of each unit's W; the sizing lays a unit out in nf
+       fingers of W/nf on the 10 nm finger step, and the expander counts N from sizes.spice.
+     - the sweep tables; tests/test_upmixer_sizing.py (sizes.spice equal to the generator)
+     - fixed
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

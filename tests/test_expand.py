@@ -36,8 +36,8 @@ XRP2 OUTP VDD VSS sky130_fd_pr__res_high_po_5p73 L=2
 """
 # fingers: pair 4 x 2, tail 4, quad 8 x 2
 FINGERS = 8 + 4 + 16
-# dummies: pair one row (2 units x 2), tail one row (2 units x 4), quad two rows (4 units x 2)
-DUMMY_FINGERS = 4 + 8 + 8
+# dummies, one finger at each row end: pair one row (2), tail one row (2), quad two rows (4)
+DUMMY_FINGERS = 2 + 2 + 4
 
 
 def write(tmp_path, text, name="cell.spice"):
@@ -64,6 +64,15 @@ def test_fingers_and_dummies_by_the_count_rule(tmp_path):
     assert all(" W=2 " in d for d in mos if d.startswith("XMT_f"))
 
 
+def test_a_dummy_is_one_finger_of_its_rows_finger_width(tmp_path):
+    x = expand.expand(write(tmp_path, CELL), "sky130", top="cell")
+    dummies = [d for d in devices(x.text) if "dummy" in d and N in d]
+    assert len(dummies) == DUMMY_FINGERS
+    assert all(" nf=1 " in d for d in dummies)
+    widths = sorted(re.search(r" W=(\S+)", d).group(1) for d in dummies)
+    assert widths == ["1"] * 4 + ["2"] * 4  # quad rows 1 um; pair and tail rows 2 um
+
+
 def test_dummies_sit_on_the_body_net(tmp_path):
     x = expand.expand(write(tmp_path, CELL), "sky130", top="cell")
     for d in devices(x.text):
@@ -86,7 +95,7 @@ XM1 A B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
     mos = devices(x.text)
     assert len([d for d in mos if "dummy" not in d]) == 4
     assert all("w=5e-07" in d and "ng=1" in d for d in mos)
-    assert x.transistors == 4 + 2 * 4
+    assert x.transistors == 4 + 2 * 1
     assert "as=" not in x.text
 
 
@@ -94,7 +103,7 @@ def test_group_with_its_own_dummies_gets_none(tmp_path):
     text = CELL.replace(".ends cell", f"XDUM1 VSS VSS VSS VSS {N} L=0.15 W=2 nf=2\n"
                                       f"XDUM2 VSS VSS VSS VSS {N} L=0.15 W=2 nf=2\n.ends cell")
     x = expand.expand(write(tmp_path, text), "sky130", top="cell")
-    assert x.transistors == FINGERS + 4 + DUMMY_FINGERS - 8
+    assert x.transistors == FINGERS + 4 + DUMMY_FINGERS - 4
 
 
 def test_two_paths_are_two_groups(tmp_path):
@@ -123,7 +132,7 @@ XP2 A B D C T2 VSS pair
     assert "XP1_XM1a_f0" in names and "XP2_XM2a_f1" in names
     line = next(d for d in devices(x.text) if d.startswith("XP2_XM1a_f0"))
     assert line.split()[3].startswith("T2__")
-    assert x.transistors == 2 * (4 + 2 * 2)
+    assert x.transistors == 2 * (4 + 2 * 1)
     assert ".subckt pair" not in x.text
 
 
@@ -133,7 +142,7 @@ XM1 A B VSS VSS {N} L=0.15 W=4 nf=2 mult=3
 .ends cell
 """
     x = expand.expand(write(tmp_path, text), "sky130", top="cell")
-    assert x.transistors == 3 * 2 + 2 * 2
+    assert x.transistors == 3 * 2 + 2 * 1
     assert "mult" not in x.text
 
 
@@ -228,4 +237,4 @@ def test_paths_on_one_bias_line_stay_apart_and_a_driven_pair_is_one_row(tmp_path
     dummies = {d.split()[0].rsplit("_f", 1)[0].split("_dummy")[0] for d in devices(x.text) if "dummy" in d}
     # per path one row each: sources, input pair, tail, output pair; the bias devices one row each
     assert dummies == {f"{u}{p}" for u in ("XP1", "XM1", "XMT", "XM7") for p in "IQ"} | {"XMB", "XMBP", "XPB"}
-    assert x.transistor_dummies == (2 * 4 + 3) * 2 * 2
+    assert x.transistor_dummies == (2 * 4 + 3) * 2  # one finger at each end of each row

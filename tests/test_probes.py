@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 PROBES = Path(__file__).resolve().parents[1] / "doc" / "probes"
 
 
@@ -88,3 +90,46 @@ def test_choices_probe_takes_choices_and_refuses_unknown_or_garbled_ones():
             m.choices(bad)
     r = run("sky130_choices.py", "conv264", "ff_cold", "modulus=0.4")
     assert r.returncode == 1 and "no choice=value" in r.stderr
+
+
+def sweep_probe():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("sweep_probe", PROBES / "sweep.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+SIM_LOG = """Extracted netlists
+pair_sky130_nf1 tt: vos_mv=-0.0012091, gm_ms=8.3616, id_ua=1111.1
+mirror_sky130_nf1 tt: vref_v=0.87773, ratio_err_pct=0.051831
+"""
+
+
+def test_sweep_reads_a_sim_printout(tmp_path):
+    p = tmp_path / "sim.log"
+    p.write_text(SIM_LOG)
+    f = sweep_probe().sim_figures(p)
+    assert f["pair_sky130_nf1"]["gm_ms"] == 8.3616 and f["mirror_sky130_nf1"]["ratio_err_pct"] == 0.051831
+
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "missing"),
+    (SIM_LOG.replace("Extracted netlists", "Schematic netlists"), "no printout"),
+    (SIM_LOG.replace("gm_ms=8.3616", "gm_ms=8.36x"), "could not convert"),
+    (SIM_LOG.replace("gm_ms=8.3616", "gm_ms 8.3616"), "values to unpack"),
+])
+def test_sweep_refuses_a_missing_or_garbled_printout(tmp_path, text, says):
+    p = tmp_path / "sim.log"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(ValueError, match=says):
+        sweep_probe().sim_figures(p)
+
+
+def test_sweep_status_of_a_check_that_did_not_run_is_no_pass():
+    report = {"checks": {"drc": {"items": [{"name": "a", "status": "pass"}]},
+                         "lvs": {"items": [{"name": "a", "status": "fail"}]}}}
+    assert sweep_probe().check_status(report, "a") == ["pass", "fail", "not run"]
+    assert sweep_probe().check_status(report, "b") == ["not run"] * 3

@@ -1,17 +1,17 @@
-"""Probe: a primitive's generator at other sizes, for a scratch run of signoff's layout checks.
-
-Writes OUT/NAME.gds for each size, the SPICE that each must match (from the primitive's own
-netlist function, so this checks drawing against the generator's intent, not a hand-written
-schematic) and OUT/sweep.toml, a configuration for `signoff run OUT/sweep.toml --only drc,lvs,pex`,
-run from the repository root. Not part of CI; the datasheet notes give its results.
-Run: python doc/probes/sweep.py OUT [sky130|sg13g2] [quad|pair|mirror]
-"""
+import json
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 from sibrf import kits  # noqa: E402
 from sibrf.primitives import mirror, pair, quad  # noqa: E402
+from sibrf.sizing import mirror as mirror_hand  # noqa: E402
+from sibrf.sizing import pair as pair_hand  # noqa: E402
+from sibrf.sizing import upmixer  # noqa: E402
+
+USAGE = """usage: python doc/probes/sweep.py OUT [sky130|sg13g2] [quad|pair|mirror|fingers]
+       python doc/probes/sweep.py OUT [sky130|sg13g2] table RUN   (after signoff run and sim of OUT/sweep.toml)"""
 
 # quad: (L nm, fingers per unit, finger width nm of M11, M13, M14, finger width nm of M12)
 # pair: (L nm, fingers per unit, finger width nm, units of each device, rows, common source)
@@ -63,23 +63,167 @@ def draw(primitive, kit, name, size):
     return k, mirror.netlist(kit, l, nf, wf, ratio, mult, diode, name=name)
 
 
-def main(out, kit="sky130", primitive="quad"):
+# FINGER SWEEP
+# fingers per unit of each group; unit W, L and units come from the sizing's sizes.spice
+FINGERS = {
+    "sky130": {"input": (1, 2, 5, 10), "mirror": (1, 2, 4)},
+    "sg13g2": {"input": (8, 9, 12, 16, 18, 24), "mirror": (4, 8)},
+}
+PRIMITIVE = {"input": "pair", "mirror": "mirror"}
+MIRROR_RATIO = (1, 4)
+HEADER = "group,nf,wf_um,figure,extracted,hand,error_pct,run"
+
+
+def finger_points(kit):
+    """(cell, group, L nm, nf, finger width nm, units) of every point; a W that nf fingers cannot
+    split on the kit's grid raises."""
+    sizes = upmixer.read_sizes(ROOT / "designs" / "upmixer" / kit / "sizes.spice")
+    grid = kits.get(kit).GRID
+    points = []
+    for group, counts in FINGERS[kit].items():
+        l = round(1000 * sizes[f"{group}_l"])
+        w = round(1000 * sizes[f"{group}_wf"] * sizes[f"{group}_nf"])
+        units = round(sizes[f"{group}_units"]) if group == "input" else None
+        for nf in counts:
+            if w % nf or (w // nf) % grid:
+                raise ValueError(f"{kit} {group}: W = {w} nm in {nf} fingers is off the {grid} nm grid")
+            points.append((f"{PRIMITIVE[group]}_{kit}_nf{nf}", group, l, nf, w // nf, units))
+    return points
+
+
+def draw_point(kit, point):
+    cell, group, l, nf, wf, units = point
+    k = kits.get(kit)
+    if group == "input":
+        pair.make(k, l, nf, wf, units, name=cell)
+        return k, pair.netlist(kit, l, nf, wf, units, name=cell)
+    mirror.make(k, l, nf, wf, MIRROR_RATIO, name=cell)
+    return k, mirror.netlist(kit, l, nf, wf, MIRROR_RATIO, name=cell)
+
+
+def bench_deck(kit, group, cell):
+    """The test instance's bench with the point's cell in its place."""
+    deck = (ROOT / "benches" / kit / f"{PRIMITIVE[group]}.sp").read_text()
+    instance = f"pair_1_{kit}" if group == "input" else f"mirror_1to4_{kit}"
+    include = f".include ../../tests/cases/{instance}/{instance}.spice"
+    if include not in deck:
+        raise ValueError(f"benches/{kit}/{PRIMITIVE[group]}.sp no longer includes {instance}")
+    return deck.replace(include, f".include {cell}.spice").replace(instance, cell)
+
+
+def fingers(out, kit):
+    points = finger_points(kit)
+    drawn = []
+    for point in points:
+        cell, group = point[:2]
+        (out / f"{cell}.refused").unlink(missing_ok=True)
+        try:
+            k, spice = draw_point(kit, point)
+        except ValueError as e:
+            (out / f"{cell}.refused").write_text(f"{e}\n")
+            print(f"{cell}: not drawn: {e}")
+            continue
+        k.layout.write(str(out / f"{cell}.gds"))
+        (out / f"{cell}.spice").write_text(spice)
+        (out / f"{cell}.sp").write_text(bench_deck(kit, group, cell))
+        drawn.append(cell)
+    benches = "".join(f'\n[[bench]]\nname = "{c}"\ndeck = "{out}/{c}.sp"\n' for c in drawn)
+    (out / "sweep.toml").write_text(
+        f'include = "signoff/primitives-{kit}.limits.toml"\nname = "sweep-fingers-{kit}"\n'
+        f'[library]\ncells = {drawn!r}\nlayout = "{out}/{{cell}}.gds"\n'
+        f'schematic = "{out}/{{cell}}.spice"\nparasitics = "rc"\n'.replace("'", '"') + benches)
+    print(f"wrote {len(drawn)} of {len(points)} points and {out / 'sweep.toml'}")
+
+
+def sim_figures(path):
+    """{bench: {figure: value}} from the printout of signoff sim at tt."""
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; save the printout of signoff sim there")
+    text = path.read_text()
+    if "Extracted netlists" not in text:
+        raise ValueError(f"{path} is no printout of signoff sim on the extracted netlists")
+    out = {}
+    for line in text.splitlines():
+        head, _, rest = line.partition(" tt: ")
+        if rest and " " not in head:
+            out[head] = {k: float(v) for k, v in (w.split("=") for w in rest.split(", "))}
+    return out
+
+
+def check_status(report, cell):
+    """drc, lvs and pex of `cell` in a signoff report, each 'pass', 'fail' or 'not run'."""
+    status = []
+    for check in ("drc", "lvs", "pex"):
+        items = {i["name"]: i["status"] for i in report["checks"].get(check, {}).get("items", [])}
+        status.append(items.get(cell, "not run"))
+    return status
+
+
+def hand(kit, group, l, nf, wf, units):
+    """Hand figures at tt: gm (mS) and wiring offset (mV) of the pair, ratio errors (%) and V(REF)
+    of the mirror in its extracted view (contacts, columns and S bus by hand)."""
+    prm = {"kit": kit, "l_nm": l, "nf": nf, "wf_nm": wf}
+    if group == "input":
+        tt = pair_hand.hand_figures(kit, {**prm, "units": units})["corners"]["tt"]
+        return {"gm_ms": 1e3 * tt["gm"], "vos_mv": 1e3 * tt["wiring"]["straps"]["total"]}
+    tt = mirror_hand.hand_figures(kit, {**prm, "ratio": list(MIRROR_RATIO)})["corners"]["tt"]["extracted"]
+    return {"ratio_err_pct": tt["ratio_err_pct"], "ratio_err_matched_pct": tt["matched_pct"], "vref_v": tt["vref"]}
+
+
+def table(out, kit, run):
+    """designs/upmixer/K/fingers.csv from the run of OUT/sweep.toml and the printout of its sim in
+    OUT/sim.log; a point that was not drawn or did not pass drc, lvs and pex is a comment line."""
+    report = json.loads(Path(f"build/signoff/sweep-fingers-{kit}/report.json").read_text())
+    figures = sim_figures(out / "sim.log")
+    lines = [f"# generated by `python doc/probes/sweep.py OUT {kit} table RUN` from the finger sweep", HEADER]
+    for cell, group, l, nf, wf, units in finger_points(kit):
+        refused = out / f"{cell}.refused"
+        if refused.is_file():
+            lines.append(f"# {group} nf {nf}: not drawn, {refused.read_text().strip()}")
+            continue
+        status = check_status(report, cell)
+        if status != ["pass"] * 3:
+            lines.append(f"# {group} nf {nf}: drc/lvs/pex {'/'.join(status)}")
+            continue
+        figure = "gm_ms" if group == "input" else "ratio_err_pct"
+        if figure not in figures.get(cell, {}):
+            raise ValueError(f"{cell}: no {figure} in {out / 'sim.log'}")
+        h = hand(kit, group, l, nf, wf, units)
+        x, y = figures[cell][figure], h[figure]
+        error = 100 * (x - y) / y if group == "input" else x - y
+        lines.append(f"{group},{nf},{wf / 1000:g},{figure},{x:.5g},{y:.5g},{error:.3f},{run}")
+        print(f"| {group} | {nf} | {wf / 1000:g} um | {'/'.join(status)} | "
+              + " | ".join(f"{k} {v:.5g} (hand {h[k]:.5g})" for k, v in figures[cell].items() if k in h) + " |")
+    path = ROOT / "designs" / "upmixer" / kit / "fingers.csv"
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+def main(out, kit="sky130", mode="quad", *run):
     out = Path(out)
+    if mode == "table":
+        return table(out, kit, *run)
     out.mkdir(parents=True, exist_ok=True)
-    sizes = SIZES[(primitive, kit)]
+    if mode == "fingers":
+        return fingers(out, kit)
+    sizes = SIZES[(mode, kit)]
     for name, size in sizes.items():
-        k, spice = draw(primitive, kit, name, size)
+        k, spice = draw(mode, kit, name, size)
         k.layout.write(str(out / f"{name}.gds"))
         (out / f"{name}.spice").write_text(spice)
     (out / "sweep.toml").write_text(
-        f'include = "signoff/primitives-{kit}.limits.toml"\nname = "primitives-{kit}"\n'
+        f'include = "signoff/primitives-{kit}.limits.toml"\nname = "sweep-{mode}-{kit}"\n'
         f'[library]\ncells = {list(sizes)!r}\nlayout = "{out}/{{cell}}.gds"\n'
         f'schematic = "{out}/{{cell}}.spice"\nparasitics = "rc"\n'.replace("'", '"'))
     print(f"wrote {len(sizes)} layouts and {out / 'sweep.toml'}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3, 4) or (tuple(sys.argv[3:4] or ["quad"]) + tuple(sys.argv[2:3] or ["sky130"])) \
-            not in SIZES:
-        sys.exit("usage: python doc/probes/sweep.py OUT [sky130|sg13g2] [quad|pair|mirror]")
-    main(*sys.argv[1:])
+    args = sys.argv[1:] + ["sky130", "quad"][len(sys.argv) - 2:]
+    if not 2 <= len(sys.argv) <= 5 or args[1] not in kits.KNOWN \
+            or args[2] not in {m for m, _ in SIZES} | {"fingers", "table"} or (len(args) == 4) != (args[2] == "table"):
+        sys.exit(USAGE)
+    try:
+        main(*args)
+    except (OSError, ValueError) as e:
+        sys.exit(f"sweep: {e}")

@@ -296,8 +296,8 @@ def shorted(e: Element) -> bool:
 def dummies(units: list[Element], ports: list[str], kit: KitDevices, values: dict) -> list[Element]:
     """Dummy units, not yet split into fingers. Transistor units of one model, L, finger width,
     finger count and body in one component form a group. A group of four devices (four different
-    terminal nets, the quad) is laid in two rows, any other in one, with a dummy unit at each row
-    end. Resistor units of one model, W and L in one component form an array with a dummy unit at
+    terminal nets, the quad) is laid in two rows, any other in one, with a dummy of one finger of
+    the row's finger width at each row end. Resistor units of one model, W and L in one component form an array with a dummy unit at
     each end. Where a subcircuit holds shorted units (drain, gate and source on one net), its
     groups of their size keep those as their dummies."""
     component = components(units, ports, lambda e: group_key(e, 0, kit, values))
@@ -319,6 +319,9 @@ def dummies(units: list[Element], ports: list[str], kit: KitDevices, values: dic
             nodes = [first.nodes[-1]] * len(first.nodes)
         for d in range(2 * rows):
             params = {k: v for k, v in first.params.items() if k not in kit.multiplier}
+            if key[0] == "mos":  # one finger of the row's finger width
+                params[kit.width] = (params[kit.width][0], fmt(key[5]))
+                params[kit.fingers] = (params.get(kit.fingers, (kit.fingers,))[0], "1")
             added.append(Element(f"{first.name}_dummy{d}", nodes, first.model, params, first.scope,
                                  first.kind, f"{first.name}_dummy{d}"))
     return added

@@ -9,6 +9,7 @@ from sibrf import kits
 from sibrf.primitives import array
 from sibrf.primitives import mirror as mirror_cell
 from sibrf.sizing import gmid, upmixer
+from sibrf.sizing import pair as pair_hand
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -118,13 +119,13 @@ def source_bus(kit: str, prm: dict, geometry: dict, current: float) -> dict:
     """Mean source potential of the reference's units and of the output's (V) on the S bus of the
     drawn pattern, its pin at the bus centre, every source column a tap carrying its share."""
     pattern = mirror_cell.pattern_for(tuple(prm["ratio"]))
-    pitch = geometry["pitch"]
-    width = len(pattern) * pitch - kits.get(kit).rule("diff_s") / 1000
+    unit_w = geometry["pitch"] - kits.get(kit).rule("diff_s") / 1000
+    col_x, width = pair_hand.slot_x(kit, prm, pattern, unit_w)
     taps, owner = [], []
     for c, ch in enumerate(pattern):
         if ch in "AB":
             for x in geometry["source_x"]:
-                taps.append((c * pitch + x, current / len(geometry["source_x"])))
+                taps.append((col_x[c] + x, current / len(geometry["source_x"])))
                 owner.append(ch)
     v = bus_potentials(taps, width / 2, BUS_SHEET[kit] / (array.BUS_W / 1000))
     mean = {ch: sum(vi for vi, o in zip(v, owner) if o == ch) / owner.count(ch) for ch in "AB"}

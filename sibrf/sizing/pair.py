@@ -155,6 +155,18 @@ def unit_columns(kit: str, prm: dict) -> tuple[float, float, dict]:
     return width, pitch, {t: [(x, f) for (x, term), f in zip(columns, fingers) if term == t] for t in ("s", "d")}
 
 
+def slot_x(kit: str, prm: dict, row: str, unit_w: float) -> tuple[list, float]:
+    """Left edge (um) of each slot of a row and the row's width, as the unit array draws it: a
+    dummy is one finger of the unit's finger width and length."""
+    k = kits.get(kit)
+    dummy_w = k.mos(k.NMOS, prm["wf_nm"], prm["l_nm"], 1).params["width"] / 1000
+    xs, x = [], 0.0
+    for ch in row:
+        xs.append(x)
+        x += (dummy_w if ch == place.DUMMY else unit_w) + k.rule("diff_s") / 1000
+    return xs, x - k.rule("diff_s") / 1000
+
+
 def wiring_offset(kit: str, prm: dict, current: float, gds_over_gm: float, feed: str = "straps",
                   pattern: str = PATTERN, bus_order: tuple = BUS_ORDER) -> dict:
     """Systematic input offset (V, V(G1) - V(G2) at equal drain currents) from the wiring.
@@ -176,7 +188,7 @@ def wiring_offset(kit: str, prm: dict, current: float, gds_over_gm: float, feed:
         raise PairError(f"pattern {pattern!r}: two rows of units A and B")
     wr = WIRING[kit]
     unit_w, pitch, cols = unit_columns(kit, prm)
-    width = len(rows[0]) * pitch
+    col_x, width = slot_x(kit, prm, rows[0], unit_w)
     finger_current = current / (place.counts(pattern)["A"] * prm["nf"])
     wf = prm["wf_nm"] / 1000
 
@@ -203,7 +215,7 @@ def wiring_offset(kit: str, prm: dict, current: float, gds_over_gm: float, feed:
                         continue
                     for x, fingers in cols[term]:
                         rotated = feed == "ends" and r == 1
-                        xc = c * pitch + (unit_w - x if rotated else x)
+                        xc = col_x[c] + (unit_w - x if rotated else x)
                         tap = (net, r, "tap", xc)
                         length = bus_y(net, r) + wf / 2  # from the middle of the finger
                         res.append((tap, (net, r, "bus", xc), wr.column_sheet * length / wr.column_w))

@@ -7,39 +7,45 @@ and 4,488 MHz, baseband to 264 MHz). Instead of redrawing pairs, switching quads
 guard rings by hand for each tape-out, a designer calls a primitive with sizes and gets a layout
 that is clean in DRC and LVS, with its pins labelled and its matching pattern written in the code.
 
-What exists now: the kit layer of both kits (`sibrf.kits`: SKY130 and SG13G2, each drawing its
-transistors, taps and via stacks from its own rules), the unit-pattern placer (`sibrf.place`) and the
-Gilbert cell's switching quartet in a cross-quad (`sibrf.primitives.quad`), with two test instances
-on each kit (tests/cases/quad_sky130 and quad_sg13g2 with an on-resistance bench, quad_sky130_min and
-quad_sg13g2_min at the kits' smallest sizes); datasheet notes doc/quad-sky130.md and doc/quad-sg13g2.md.
-The common-centroid differential pair (`sibrf.primitives.pair`, two rows of point-symmetric units)
-and the ratioed current mirror (`sibrf.primitives.mirror`, one row interdigitated about its centre),
-drawn by the same unit array as the quad (`sibrf.primitives.array`), each with a test instance on
-each kit at the up-mixer's sizes (tests/cases/pair_1_K with an offset and gm bench,
-mirror_1to4_K with a ratio bench); datasheet notes doc/pair.md and doc/mirror.md. Resistor arrays
-(`sibrf.primitives.resistors`: unit resistors of the kit, sky130_fd_pr__res_high_po at its fixed widths
-and rsil, in series or parallel by strapping, dummies at both ends, two letters interdigitated about
-the centre), with a 50 ohm array and a 1:2 array on each kit (tests/cases/res_50_K, res_ratio_K, with
-resistance and ratio benches; hand figures `python -m sibrf.sizing.resistors PARAMS`; doc/resistors.md).
-Guard rings (`sibrf.primitives.ring`: p+ on VSS and n+ in n-well on VDD, single or nested), the ring
-manifest that every generator writes beside its GDS (build/gds/CELL.rings.toml), and the ring check
-`python -m sibrf.checks.rings GDS --manifest MANIFEST` (`make rings` runs it on every test instance),
-with a pair in a double ring on each kit (tests/cases/pair_ring_K; doc/rings.md). The 2 nH planar spiral
-(`sibrf.primitives.spiral`: sibrf's own square spiral on SKY130 met5 over met4, extracted as
-sky130_fd_pr__res_generic_m5; the kit's inductor2 PCell on SG13G2, drawn inside `klayout -zz`), its stated
-lumped model (`sibrf.spiral_model`) and the spiral check `python -m sibrf.checks.spiral GDS --model RECORD`
-(`make spirals` runs it on both test instances), with a test instance on each kit (tests/cases/spiral_2n_K;
-doc/spiral.md). The up-mixer's sizing on both kits: gm/Id
-tables (`sibrf.sizing.gmid`), the spiral's lumped model (`sibrf.spiral_model`), the sizing itself
-(`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures), the
-three-tone conv deck and its FFT (`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected
-extracted view for timing (`sibrf.sizing.expand`); design note doc/upmixer-sizing.md. The up-mixer
-on SKY130 at schematic level: xschem schematics bound to sizes.spice (designs/upmixer/sky130), the
-conv, conv264 and ac benches as xschem testbenches with their signoff and CACE tops (benches/sky130),
-and its configuration signoff/upmixer-sky130.toml, which stays out of CI's whole run until the
-layout exists; after `make`, `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic`
-runs its benches on the schematic (datasheet note doc/upmixer-sky130.md). Everything else of the plan is listed, a row
-each, in signoff/pending.
+What exists now: the kit layer of both kits (`sibrf.kits`: each draws its transistors, taps and via
+stacks from its own rules), the unit-pattern placer (`sibrf.place`), and these primitives, each
+with test instances in tests/cases on both kits, judged by signoff/primitives-K.toml:
+
+| primitive | module | kits | test instances (tests/cases) | datasheet note |
+|---|---|---|---|---|
+| switching quartet, cross-quad | `sibrf.primitives.quad` | SKY130, SG13G2 | quad_K (on-resistance bench), quad_K_min | doc/quad-sky130.md, doc/quad-sg13g2.md |
+| common-centroid differential pair | `sibrf.primitives.pair` | SKY130, SG13G2 | pair_1_K (offset and gm bench) | doc/pair.md |
+| ratioed current mirror | `sibrf.primitives.mirror` | SKY130, SG13G2 | mirror_1to4_K (ratio bench) | doc/mirror.md |
+| unit array under the three above (rows, buses, straps, single-finger dummies) | `sibrf.primitives.array` | SKY130, SG13G2 | through the three above | doc/pair.md |
+| resistor array (res_high_po, rsil) | `sibrf.primitives.resistors` | SKY130, SG13G2 | res_50_K, res_ratio_K (value and ratio benches) | doc/resistors.md |
+| guard rings and the ring manifest | `sibrf.primitives.ring`, check `sibrf.checks.rings` | SKY130, SG13G2 | pair_ring_K, and every instance's manifest (`make rings`) | doc/rings.md |
+| 2 nH planar spiral and its lumped model | `sibrf.primitives.spiral` (SKY130 met5), `sibrf.primitives.inductor2` (SG13G2, the kit's PCell), `sibrf.spiral_model`, check `sibrf.checks.spiral` | SKY130, SG13G2 | spiral_2n_K (`make spirals`) | doc/spiral.md |
+
+A pair on SKY130 at the up-mixer's input size, written to a GDS (tests/test_readme.py runs this
+block as it stands):
+
+```python
+from sibrf import kits
+from sibrf.primitives import pair
+
+kit = kits.get("sky130")
+# M1 and M2: 4 units each of 5 fingers of 6.25 um, L = 0.5 um (sizes in nm), two rows xABABx/xBABAx
+top = pair.make(kit, l=500, nf=5, wf=6250, units=4, name="my_pair")
+kit.layout.write("my_pair.gds")
+print(pair.netlist("sky130", l=500, nf=5, wf=6250, units=4, name="my_pair"))
+```
+
+The up-mixer's sizing on both kits: gm/Id tables (`sibrf.sizing.gmid`), the sizing itself
+(`sibrf.sizing.upmixer`, writing designs/upmixer/K/sizes.spice and its hand figures, each group's
+finger from the finger sweep through `sibrf.sizing.fingers`), the three-tone conv deck and its FFT
+(`sibrf.sizing.conv`, `sibrf.bench.fft`) and the expected extracted view for timing
+(`sibrf.sizing.expand`); design note doc/upmixer-sizing.md. The up-mixer on SKY130 at schematic
+level: xschem schematics bound to sizes.spice (designs/upmixer/sky130), the conv, conv264 and ac
+benches as xschem testbenches with their signoff and CACE tops (benches/sky130), and its
+configuration signoff/upmixer-sky130.toml, which stays out of CI's whole run until the layout
+exists; after `make`, `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic` runs
+its benches on the schematic (datasheet note doc/upmixer-sky130.md). Everything else of the plan is
+listed, a row each, in signoff/pending.
 
 ## The two commands
 

@@ -55,8 +55,9 @@ bus's IR drop (section "Hand calculation"). tests/test_mirror.py measures the dr
 1:1, 1:4, 4:1, 2:3, 3:2 and 4:8, and checks the ports as separate nets with the gate on REF and
 apart.
 
-The cell takes 384.63 um^2 on SKY130 and 484.12 um^2 on SG13G2 (figure mirror_1to4_K.area_um2 of
-`signoff run signoff/primitives-K.toml -j 4` at commit 4fac735).
+The cell takes 384.63 um^2 on SKY130 and 407.77 um^2 on SG13G2 (figure mirror_1to4_K.area_um2 of
+`signoff run signoff/primitives-K.toml -j 2` at commit c310da1, where each dummy became one finger;
+SG13G2 took 484.12 um^2 with whole-unit dummies at commit 4fac735, SKY130's unit is one finger).
 
 The sweep probe drew six other sizes on each kit, each matched against the generator's own netlist:
 `python doc/probes/sweep.py OUT K mirror`, then `signoff run OUT/sweep.toml --only drc,lvs,pex -j 2`.
@@ -299,13 +300,80 @@ finger and has 7% less gds/Id. The linear formula with the unit's own figures gi
 error is the small difference of about +0.17% from gds/Id and -0.12% from the S bus, so its ratio to
 the hand figure means little. The difference is at most 0.03% of ratio.
 
+## Finger width
+
+The sweep probe draws the 1:4 mirror at the sizing's unit (W = 19.82 um on SKY130 and 35.68 um on
+SG13G2, L = 0.5 um) split into nf equal fingers, and runs each point through drc, lvs and pex and
+then the bench `mirror` at tt on its extracted cell. The commands are those of doc/pair.md
+(section "Finger width"), and the same table step writes these points into
+designs/upmixer/K/fingers.csv (ratio error against hand). The figures below are of the generators
+of commit c310da1 (single-finger dummies), configurations sweep-fingers-sky130 and
+sweep-fingers-sg13g2. The schematic column is `signoff sim OUT/sweep.toml BENCH... --corner tt
+--schematic -j 3` on the same cells. The hand figures are the extracted view of the section "Hand
+calculation" (cuts counted, S bus), computed for each point's fingers.
+
+| nf | finger | drc/lvs/pex | area | ratio_err extracted | schematic | hand | error | matched extracted | matched hand | V(REF) extracted | V(REF) schematic |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | | | | | | | | | | | |
+| 1 | 19.82 um | pass | 384.6 um^2 | 0.052% | 0.534% | 0.249% | -0.197 | -0.123% | -0.133% | 0.8777 V | 0.8445 V |
+| 2 | 9.91 um | pass | 299.5 um^2 | 0.264% | 0.527% | 0.205% | +0.059 | -0.223% | -0.191% | 0.8483 V | 0.8451 V |
+| 4 | 4.955 um | pass | 292.1 um^2 | -0.130% | 0.422% | 0.016% | -0.145 | -0.479% | -0.379% | 0.8578 V | 0.8514 V |
+| SG13G2 | | | | | | | | | | | |
+| 4 | 8.92 um | pass | 407.8 um^2 | 10.330% | 10.969% | 9.049% | +1.281 | -0.339% | -0.335% | 0.3888 V | 0.3868 V |
+| 8 | 4.46 um | pass | 458.0 um^2 | 9.181% | 10.162% | 8.768% | +0.412 | -0.703% | -0.641% | 0.4040 V | 0.4023 V |
+
+Error is the extracted ratio error less the hand one, in percentage points. Every point passed drc,
+lvs and pex on both kits.
+
+On SKY130 the extracted V(REF) lies 33.3, 3.2 and 6.4 mV above the schematic at 19.82, 9.91 and
+4.955 um. Magic's column resistance thus falls from the long finger to the 10 um one and rises
+again at 5 um, as the scratch extraction of the section "Hand calculation" found. The ratio error
+against hand follows it, and is not monotonic in the finger. The matched ratio error grows with the
+finger count, because more source columns are spread along the S bus (by hand -0.133, -0.191 and
+-0.379%). At nf = 4 it reads -0.479%, outside mirror_ratio_err_matched (-0.42 to 0.10%), so
+a SKY130 mirror drawn in fingers of 4.955 um with today's S bus and pin would fail that row. The
+rows mirror_vref and mirror_ratio_err hold at every point on both kits.
+
+On SG13G2 most of the error against hand is the table's finger (section "Simulation against the
+hand figures"). The extracted ratio error lies 0.64 and 0.98 points under the schematic at nf = 4
+and 8, against 0.52 and 0.80 by hand (extracted view less schematic view), and the matched error
+doubles with the fingers (-0.339 to -0.703%), inside its window of -0.92%.
+
+The up-mixer's source and bias PMOS have no instance of their own, because the kit layer draws no
+PMOS yet. Their sizing gives them fingers of 30.77 um at L = 1 um on SKY130 and 9.67 um at L = 0.5 um
+on SG13G2. The NMOS mirror stands in for them only as far as the extraction goes. It shows that on
+SKY130 Magic's column resistance does not follow the finger smoothly, and that more columns on one
+S bus raise the matched error. It does not give the PMOS figures, because p+ diffusion and its
+contacts differ. Their values in the kits' Magic extraction rules (typical style) are:
+
+| kit | ndiff sheet | pdiff sheet | contact on ndiff | contact on pdiff | where |
+|---|---|---|---|---|---|
+| SKY130 | 120 ohm/sq | 197 ohm/sq | 185 ohm | 585 ohm | the kit's Magic technology file for sky130A, extract section |
+| SG13G2 | none | none | 17 ohm | 17 ohm | the kit's Magic technology file for SG13G2, extract section |
+
+On SG13G2 the sheet lines for n+ and p+ diffusion (67 and 79 ohm/sq) stand commented out, so the
+extraction gives diffusion no resistance. The SG13G2 Process Specification (Rev. 1.2) gives the same
+contact value, 17 ohm (8 to 22 ohm), on nSD and pSD Activ alike (section 2.14, Contact & Via
+Resistances), and 67 and 79 ohm/sq for unsalicided nSD and pSD Activ (section 2.13). On SKY130 a
+pdiff column that Magic joins through one contact, halved as for the NMOS in the section "Hand
+calculation", would read about (585 + 9.3 + 4.5)/2 = 300 ohm, three times the NMOS figure. That is
+an estimate, since no PMOS was extracted, and the PMOS fingers are longer than any point of the
+sweep. On SG13G2 Magic treats p+ and n+ contacts alike, so the NMOS figures carry over to the PMOS
+wiring, but not to the PMOS's own gm/Id and gds.
+
+With one-finger dummies (commit c310da1) both test instances stay DRC and LVS clean, and the
+ratio mismatch over 40 samples at tt reads 0.837% on SKY130 (at most 1.57) and 1.264% on SG13G2
+(at most 1.8), `signoff run signoff/primitives-K.toml -j 2` at c310da1. The SKY130 unit is one
+finger, so its dummies did not change there.
+
 ## Open points
 
 - The SKY130 unit keeps the sizing's single finger of 19.82 um, whose columns Magic extracts at
   about 97 ohm instead of 11. The extracted mirror therefore reads V(REF) 33 mV above the schematic
   and a ratio error near 0 instead of about 0.25%, and it lowers the mismatch sigma from 1.05% to
-  0.86% by hand. The rows hold both views. The up-mixer's sizing must finger M3, M4, M7 and M8
-  (design review, row Q1). The quad's 42.5 ohm of extracted wiring against 35 ohm by hand
+  0.86% by hand. The rows hold both views. The finger study (section "Finger width" and
+  doc/upmixer-sizing.md, "Fingers") keeps the up-mixer's M3, M4, M7 and M8 at this finger: the
+  ratio error moves the gain of both paths alike and stays far inside what the gain rows allow. The quad's 42.5 ohm of extracted wiring against 35 ohm by hand
   (doc/quad-sky130.md) may have the same cause.
 - The hand figures use the gm/Id table's 5 um finger. The unit differs from it by 5 to 20% in
   current per um and by up to 15% in gds/Id, which the ratio row's margin absorbs. A table at the

@@ -32,7 +32,7 @@ fingers, because Magic's extraction reads the gm of one long finger about a quar
 (Pictures made by `make views`: `python -m sibrf.view build/gds/pair_1_K.gds doc/pair_1_K.png`.)
 
 Pattern `xABABx/xBABAx` (pair.pattern_for, A = M1, B = M2, x = dummy), two units of each device
-per row and a dummy of the same size at each row end. The upper row is the mirror image of the lower
+per row and a dummy at each row end, one finger of the row's finger width and length. The upper row is the mirror image of the lower
 in y, so both devices share one centroid in x and y. The unit array and its routing are drawn by
 sibrf/primitives/array.py, the same code as the quad's:
 
@@ -53,8 +53,9 @@ Where the gate strip of a unit is too narrow to pass two stubs apart (one finger
 makes a lower-row stub climb past the bus that the upper row's stub reaches, the stubs go beside the
 strip, each joined to it by a met1 bridge. The test instances do not need this, but pv1 below does.
 
-The cell takes 782.06 um^2 on SKY130 and 1520.2 um^2 on SG13G2 (figure pair_1_K.area_um2 of
-`signoff run signoff/primitives-K.toml -j 4` at commit 4fac735).
+The cell takes 635.31 um^2 on SKY130 and 1161.2 um^2 on SG13G2 (figure pair_1_K.area_um2 of
+`signoff run signoff/primitives-K.toml -j 2` at commit c310da1; with a whole unit as each dummy it
+took 782.06 and 1520.2 um^2 at commit 4fac735).
 
 The sweep probe draws the generator at five other sizes on each kit and matches each against the
 generator's own netlist, not a hand-written schematic: `python doc/probes/sweep.py OUT K pair`, then
@@ -283,6 +284,89 @@ The same extraction gives a 19.82 um column of the SKY130 mirror about 97 ohm (d
 up-mixer's SKY130 sizing still draws each unit in fingers of 31.25 um (M1, M2), 19.82 um (M3, M4,
 M7, M8), 30.77 um (the source PMOS and the bias PMOS, two a unit) and 31.17 um (the bias NMOS), so
 its layout must finger them (design review, row Q1).
+
+## Finger width
+
+The sweep probe draws the pair at the sizing's unit (W = 31.25 um on SKY130 and 77.76 um on
+SG13G2, L = 0.5 um, four units a device) split into nf equal fingers. Each point goes through drc,
+lvs and pex, and then through the bench `pair` at tt on its extracted cell. From the repository
+root, with OUT a scratch folder:
+
+    python doc/probes/sweep.py OUT K fingers
+    signoff run OUT/sweep.toml --only drc,lvs,pex -j 3
+    signoff sim OUT/sweep.toml BENCH... --corner tt -j 3 > OUT/sim.log
+    python doc/probes/sweep.py OUT K table "sweep-fingers-K at COMMIT"
+
+The last step writes designs/upmixer/K/fingers.csv for the sizing (gm against hand, one line a
+point, with the mirror's points of doc/mirror.md). The figures below are of the generators of
+commit c310da1 (single-finger dummies), configurations sweep-fingers-sky130 and
+sweep-fingers-sg13g2. The schematic column is `signoff sim OUT/sweep.toml BENCH... --corner tt
+--schematic -j 3` on the same cells. The hand figures are those of the section "Hand calculation"
+(gm) and "Systematic offset by hand" (straps, tt), computed for each point's fingers.
+
+| nf | finger | drc/lvs/pex | area | gm extracted | gm schematic | gm hand | error | vos extracted | vos hand |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | | | | | | | | | |
+| 1 | 31.25 um | pass | 1105.8 um^2 | 8.362 mS | 11.257 mS | 11.110 mS | -24.7% | -1.21 uV | -1.03 uV |
+| 2 | 15.625 um | pass | 763.2 um^2 | 9.636 mS | 11.250 mS | 11.110 mS | -13.3% | -1.12 uV | -1.03 uV |
+| 5 | 6.25 um | pass | 635.3 um^2 | 10.799 mS | 11.172 mS | 11.110 mS | -2.8% | -1.06 uV | -1.04 uV |
+| 10 | 3.125 um | pass | 722.2 um^2 | 10.643 mS | 10.866 mS | 11.110 mS | -4.2% | -0.98 uV | -1.04 uV |
+| SG13G2 | | | | | | | | | |
+| 8 | 9.72 um | pass | 1161.2 um^2 | 13.958 mS | 14.180 mS | 14.399 mS | -3.1% | -2.38 uV | -2.40 uV |
+| 9 | 8.64 um | pass | 1170.1 um^2 | 13.935 mS | 14.153 mS | 14.399 mS | -3.2% | -2.39 uV | -2.40 uV |
+| 12 | 6.48 um | pass | 1222.1 um^2 | 13.902 mS | 14.090 mS | 14.399 mS | -3.5% | -2.42 uV | -2.41 uV |
+| 16 | 4.86 um | pass | 1320.8 um^2 | 13.855 mS | 14.031 mS | 14.399 mS | -3.8% | -2.45 uV | -2.41 uV |
+| 18 | 4.32 um | pass | 1376.4 um^2 | 13.835 mS | 14.008 mS | 14.399 mS | -3.9% | -2.46 uV | -2.41 uV |
+| 24 | 3.24 um | pass | 1556.0 um^2 | 13.785 mS | 13.947 mS | 14.399 mS | -4.3% | -2.48 uV | -2.41 uV |
+
+Error is 100 (extracted - hand) / hand. Every point passed drc, lvs and pex on both kits. The
+SG13G2 points are the on-grid divisors of 77.76 um with a finger of at most 10 um and at least about
+3 um. The 10 um limit of a sg13_lv_nmos finger is not stated in the kit's SG13G2 Process
+Specification (Rev. 1.2) or its SG13G2 Layout Rules, as far as we found. It stands in the kit's
+schematic checks for xschem (finger width w/ng at most 10 um) and in the technology parameters of
+its PCells (nmos_maxW = 10u). The kit layer drew every point.
+
+On SKY130 the loss is the source wiring as Magic extracts it (section "Long fingers on SKY130").
+Solving the extracted S net of each point for a differential current (a scratch script, not kept)
+gave 24.9, 12.1, 2.50 and 1.52 ohm per device at nf = 1, 2, 5 and 10. With the schematic's gm,
+gm / (1 + 1.21 gm Rs) then reads 8.40, 9.66, 10.81 and 10.65 mS, within 0.5% of the extracted
+figures (gmb = 0.21 gm, as above). Against its own schematic the extracted gm lies 25.7, 14.3, 3.3
+and 2.1% low. The 3.125 um point still reads further from the hand figure than the 6.25 um one,
+because the model gives a narrow finger less gm at the same current. The schematic falls by 3.5%
+from 31.25 to 3.125 um, while the hand figure takes the table's 5 um finger at every point.
+
+On SG13G2 the extracted gm lies 1.2 to 1.6% under the schematic at every finger (0.69 ohm per
+device on the S net at nf = 8, 0.45 ohm at nf = 24). Its error against hand grows from -3.1 to
+-4.3% as the finger shortens, and that is the model's own trend (the schematic falls from 14.180 to
+13.947 mS). A shorter finger therefore gains nothing on SG13G2.
+
+At tt the row pair_gm_typ (10.0 to 12.2 mS on SKY130) misses at 31.25 and 15.625 um and holds at
+6.25 and 3.125 um. On SG13G2 (13.0 to 15.8 mS) it holds at every point. Only tt was run, so pair_gm
+at ss_hot was not judged at any point.
+
+The hand offset depends on the finger count only through the position and number of the contact
+columns. Over the sweep it moves from -1.031 to -1.041 uV on SKY130 and from -2.399 to -2.413 uV on
+SG13G2, under 1%. The extracted offsets lie within 0.2 uV of it, and far inside the 50 uV of
+pair_offset. These hand figures placed each dummy in a whole unit's slot. The hand module now
+places it as the generators draw it, one finger wide, and that moves the hand offset at the test
+instance's size by at most 0.01 uV (`python -m sibrf.sizing.pair --kit K` before and after), so the
+offset rows stand as they are.
+
+Every finger is one extracted device. The extracted pair holds 8 nf instances and four one-finger
+dummies (12 at nf = 1 and 84 at nf = 10 on SKY130, 68 to 196 on SG13G2). The PMOS groups, which
+have no test instance of their own, are discussed in doc/mirror.md (section "Finger width").
+
+Since commit c310da1 the unit array draws each dummy as one finger of its row's finger width and
+length (`array.draw(..., dummy_nf=1)`, the default; `dummy_nf=None` keeps a whole unit). The test
+instances stayed DRC and LVS clean, and the mismatch row over 40 samples at tt stays inside its
+window: 0.733 mV on SKY130 (at most 1.03) and 0.413 mV on SG13G2 (at most 0.67), against 0.754 and
+0.427 mV with whole-unit dummies (`signoff run signoff/primitives-K.toml -j 2` at c310da1, both
+SIGNOFF PASS but for SKY130's 'tool:' row spiral_r_dc).
+
+The up-mixer's sizing takes these points as its table (doc/upmixer-sizing.md, section "Fingers").
+On SKY130 it keeps M1 and M2 at one finger of 31.25 um: the 25% loss of extracted gm stays inside
+what the converter's rows allow, and a conv run with that source resistance in the expected view
+moved hd3_264 by 0.23 dB the right way.
 
 ## Open points
 

@@ -14,7 +14,7 @@ tests/test_quad_schematic.py holds it to params.toml).
 | M14 | OUTN | LOP | S2 | VSS |
 
 Each switch: sg13_lv_nmos, l = 0.13 um, 2 units (one per row), each ng = 4 gates of 1.0 um: 8
-fingers, W = 8 um. Four dummy units (ng = 4, 1.0 um) wholly on VSS.
+fingers, W = 8 um. Four dummies, each one gate of 1.0 um at a row end, wholly on VSS (whole units of ng = 4 before commit c310da1).
 
 ## The kit layer
 
@@ -56,8 +56,8 @@ same instance nets in its netlist.
 Pattern `xABCDx/xDCBAx`, routed as on SKY130: gate strips climb on Metal1 to the LOP and LON buses
 (Metal2) between the rows, source and drain columns drop to four Metal2 buses per row, joined between
 the rows by Metal3 straps at both sides, and a closed substrate tie ring (Activ under pSD, Metal1,
-VSS) surrounds the cell. Area 316.14 um^2 (figure quad_sg13g2.area_um2 of `signoff run
-signoff/primitives-sg13g2.toml`).
+VSS) surrounds the cell. Area 275.44 um^2 (figure quad_sg13g2.area_um2 of `signoff run
+signoff/primitives-sg13g2.toml -j 2` at commit c310da1; 316.14 um^2 with whole-unit dummies).
 
 A second instance, quad_sg13g2_min (tests/cases/quad_sg13g2_min: one finger of 0.3 um, l 0.13 um per
 unit, the smallest the kit layer draws), is judged in drc, lvs and pex in the same run (173.62 um^2).

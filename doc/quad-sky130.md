@@ -12,7 +12,7 @@ The SKY130 test instance of the cross-quad switching quartet (architecture, sect
 | M14 | OUTN | LOP | S2 | VSS |
 
 Each switch: sky130_fd_pr__nfet_01v8, L = 0.15 um, 2 units (one per row), each nf = 4 fingers of
-1.0 um: 8 fingers, W = 8 um. Four dummy units (nf = 4, 1.0 um) wholly on VSS.
+1.0 um: 8 fingers, W = 8 um. Four dummies, each one finger of 1.0 um at a row end, wholly on VSS (whole units of nf = 4 before commit c310da1).
 
 ## Layout
 
@@ -26,7 +26,7 @@ it on the drawn diffusion, also with one switch at half width). Gate strips clim
 LOP and LON buses (met2) between the rows; source and drain columns drop to four met2 buses per row
 (OUTP, OUTN, S1, S2), joined between the rows by met3 straps at both sides; a closed p+ ring (VSS)
 with met1 surrounds the cell; the dummies' gate, source and drain are one met1 block on the ring.
-Area 313.04 um^2 (`signoff run signoff/primitives-sky130.toml`, figure quad_sky130.area_um2).
+Area 275.06 um^2 (`signoff run signoff/primitives-sky130.toml -j 2` at commit c310da1, figure quad_sky130.area_um2; 313.04 um^2 with whole-unit dummies).
 
 A second instance, quad_sky130_min (tests/cases/quad_sky130_min: one finger of 420 nm, L 150 nm per
 unit, the smallest the kit draws), is judged in drc, lvs and pex in the same run (181.94 um^2). A

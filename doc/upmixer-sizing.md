@@ -281,6 +281,79 @@ run once on SKY130 at tt and not kept: on a first sizing with the input devices'
 A's difference read 0.82 of the input, with HD3 of -56 dBc at A and -50 dBc at the output; on this
 sizing, with the body on the source, 0.97 of the input, -51 dBc at A and -47 dBc at the output.
 
+## Fingers
+
+Magic's rc extraction, as signoff runs it, joins each finger's source at one point, so a long
+finger extracts with less gm; but every finger is one extracted device, and N sets the time of
+every bench (section "Cost of one conv run"). The sizing therefore takes each group's finger from
+a measurement: the finger sweep of the pair at M1/M2's unit and of the mirror at M3/M4's unit
+(doc/pair.md and doc/mirror.md, section "Finger width"), committed as designs/upmixer/K/fingers.csv.
+`sibrf.sizing.fingers` reads it and gives each group the longest finger whose error stays within
+what the rows allow, and `sibrf.sizing.upmixer` lays the devices out with it (nf fingers of W/nf,
+on the 10 nm finger step, which lies on both kits' 5 nm grid). The hand figures file
+designs/upmixer/K/hand.md prints the table, the allowance and the finger of each group.
+
+What the rows allow, by hand:
+
+- M1 and M2 (group input; also SG13G2's follower): the converter's loop gain is gm3 Z_X gm1 (R/2 ||
+  1/gm1), so a gm1 scaled by g moves it by g (1 + a) / (1 + g a), a = gm1 R/2 (1.667 on SKY130,
+  2.400 on SG13G2). Taking HD3 to rise as the loop gain falls, the gm loss may raise HD3 by half of
+  the least measured hd3_264 margin: 5.06 dB on SKY130's expected extracted view (doc/upmixer-sky130.md,
+  "Margin for extraction") and 0.5 dB on SG13G2's unit-level netlist (section "Gain against a
+  transistor-level run"). That allows 47.4% and 9.0% of gm.
+- The mirrors and current sources (group mirror; M3, M4, M7, M8, the source and bias PMOS, the bias
+  NMOS, SG13G2's sink): a systematic ratio error moves the tails of both paths alike, so it moves
+  gain and supply current, not flatness or the carrier. It may move the gain by half of the least
+  measured gain margin: 1.13 dB on SKY130's expected view (gain_264 at ss_hot) and 0.94 dB on SG13G2's
+  unit-level run (conv264 at ss_hot). That allows 6.7 and 5.6 points of ratio.
+- The switches keep the kit's RF finger (10 um at most); they were not swept.
+
+Past the longest swept finger within its allowance the error is taken to grow as the square of
+the finger (a finger's source resistance and its gm both grow with it; the SKY130 pair's measured
+points grow more slowly, so the square errs high), a swept finger beyond the allowance is never
+passed, and the kit's limit caps the result (40 um on SKY130, 10 um on SG13G2). The PMOS groups have
+no sweep of their own; the NMOS mirror stands in for them (doc/mirror.md says what it does not
+cover: on SKY130 a pdiff contact is 585 ohm against 185).
+
+| kit | group | swept fingers (um): error | allowed | longest finger | the sizing's fingers |
+|---|---|---|---|---|---|
+| SKY130 | input | 31.25: -24.7%, 15.625: -13.3%, 6.25: -2.8%, 3.125: -4.2% of gm | 47.4% | 40 um | M1, M2: 1 of 31.25 um |
+| SKY130 | mirror | 19.82: -0.20, 9.91: +0.06, 4.955: -0.15 points | 6.7 | 40 um | M3, M4, M7, M8: 1 of 19.82 um; MP1, MP2, MPB: 2 of 30.77 um; MNB, MNP: 1 of 31.17 um |
+| SG13G2 | input | 9.72: -3.1% ... 3.24: -4.3% of gm | 9.0% | 10 um | M1, M2: 8 of 9.72 um; M5, M6: 19 of 9.82 um |
+| SG13G2 | mirror | 8.92: +1.28, 4.46: +0.41 points | 5.6 | 10 um | M3, M4, M7, M8: 4 of 8.92 um; sources 11 of 9.67 um; bias and sink 2 of 9.65 um |
+
+So the fingers of the committed sizing stand on both kits, and sizes.spice is unchanged by this
+study. On SKY130 this keeps M1 and M2 at one finger of 31.25 um, whose extracted gm is 25% low.
+
+The hand allowance was checked against a second simulation on SKY130: the expected extracted view
+with 99.6 ohm in the source of each M1/M2 unit (the 24.9 ohm per device that the extracted pair at
+one finger holds, doc/pair.md), `python doc/probes/finger_rs.py build/sizing/sky130/upmixer_core_x.spice
+99.6 OUT`, against the view without it, `python -m sibrf.sizing.conv --kit sky130 --core VIEW
+--bench conv264 --corner ff_cold --vdd 1.8` and `--bench conv --corner ss_hot` (one run each,
+after commit c310da1):
+
+| figure | expected view | with the long finger's source resistance | change |
+|---|---|---|---|
+| hd3_264, ff_cold, 1.8 V (dBc) | -35.06 | -35.29 | -0.23 |
+| gain_264 least, ff_cold (dB) | 3.728 | 3.725 | -0.003 |
+| flatness_264, ff_cold (dB) | 0.308 | 0.309 | +0.002 |
+| gain_ch3, ss_hot (dB) | -1.277 | -1.119 | +0.158 |
+| flatness, ss_hot (dB) | 1.025 | 1.032 | +0.006 |
+| hd3, ss_hot (dBc) | -42.77 | -42.06 | +0.71 |
+
+The hand allowance expected HD3 to rise by about 1.0 dB at this gm loss. The run reads hd3_264
+0.23 dB lower and hd3 at ss_hot 0.71 dB higher. The source resistance also degenerates M1 itself,
+which the loop-gain argument leaves out, so the hand rule does not give HD3's sense; it bounds the
+rise from above in both runs here. Both say that the long finger costs no row. The extracted core
+confirms it against a run at the shortest finger (plan section 5.4; review Y3).
+
+What the sweep does not see: it is a DC measurement, so the gate's poly resistance, which grows
+with the finger, is not in it. A SKY130 finger of 19.82 um at L = 0.5 um, contacted at one end, is
+about 48.2 ohm/sq x 39.6 squares / 3 = 640 ohm (poly sheet of the kit's Magic extraction rules).
+Twelve such fingers of M3 and M7 on one side's node X give 53 ohm in series with their gates (about
+0.7 pF by the table), a pole near 4.3 GHz, against a converter loop of 1.3 to 1.8 GHz (doc/design_review.rst,
+row Q20). Two fingers of 9.91 um would put it near 17 GHz.
+
 ## Cost of one conv run
 
 N, the transistor instances after extraction (every finger and dummy), counted on the expanded view

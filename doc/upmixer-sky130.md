@@ -191,6 +191,13 @@ build/sizing/sky130/upmixer_core_x.spice` at the corner named:
 | flatness_264, ss_hot (dB) | 0.99 | 1.12 | 0.13 | 0.88 |
 | hd3_264, ff_cold, 1.8 V (dBc) | -35.26 | -35.06 | 0.20 | 5.06 |
 
+These runs used the expanded view with a whole dummy unit at each row end. With one dummy finger
+at each row end instead (N = 190 against 212, commit c310da1; doc/upmixer-sizing.md, "Fingers"),
+the same commands on the new view read gain_ch3 -1.28 dB and flatness 1.03 dB at ss_hot, gain_264
+-1.88 dB and flatness_264 1.12 dB at ss_hot, and hd3_264 -35.06 dBc at ff_cold and 1.8 V: within
+0.01 dB of the table. The finger study left every finger of sizes.spice as it was, so the schematic
+and its runs above stand unchanged.
+
 The spirals are the lumped model in both views. Their own extracted wiring, the pads and the
 routing to them are not in the expanded view. The ac bench's bandwidth at ss_hot, 6.04 GHz, is on
 the stretch row's edge and is expected to fall under it after extraction (doc/design_review.rst,

@@ -15,7 +15,14 @@
 
 I_T = 1.8 mA per quad pair, I1 = 0.9 mA, i_ref = 180 uA, R = 333 ohm (2 x rsil W 0.5 L 46.33 in parallel), R_L = 2 x rsil W 2 L 27.29 in parallel, tuning MIM 295 fF (14.02 x 14.02 um) per side, compensation MIM 2140 fF per converter side.
 Baseband common mode 0.696 V; LO common mode vdd - 0.21 V; rated load 121.4 fF per side (driver W = 63.4 um at L = 0.13 um behind 1 pF).
-Instances after extraction: 1105 transistors (719 fingers, 386 dummy fingers), 16 resistors, 6 capacitors.
+Instances after extraction: 773 transistors (719 fingers, 54 dummy fingers), 16 resistors, 6 capacitors.
+
+Longest finger of each sweep group (sibrf.sizing.fingers on designs/upmixer/sg13g2/fingers.csv): the input devices' gm loss may raise HD3 by half the hd3_264 margin (0.5 dB; gm1 R/2 = 2.400), a mirror's ratio error may move the gain by half the least gain margin (0.94 dB).
+
+| group | figure | allowed error | swept fingers (um) and error | longest finger (um) |
+|---|---|---|---|---|
+| input | gm_ms | 9.03 % of gm | 3.24: -4.26, 4.32: -3.92, 4.86: -3.78, 6.48: -3.45, 8.64: -3.22, 9.72: -3.06 | 10.00 |
+| mirror | ratio_err_pct | 5.56 points of ratio | 4.46: +0.41, 8.92: +1.28 | 10.00 |
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

@@ -13,7 +13,14 @@
 
 I_T = 2.22 mA per quad pair, I1 = 1.11 mA, i_ref = 222 uA, R = 300 ohm (2 x sky130_fd_pr__res_high_po_2p85 W 2.85 L 3.95 in parallel), R_L = 4 x sky130_fd_pr__res_high_po_5p73 W 5.73 L 2.22 in parallel, tuning MIM 390 fF (13.96 x 13.96 um) per side.
 Baseband common mode 1.225 V; LO common mode vdd - 0.4 V; rated load 64.2 fF per side (driver W = 52.8 um at L = 0.15 um behind 1 pF).
-Instances after extraction: 212 transistors (156 fingers, 56 dummy fingers), 20 resistors, 2 capacitors.
+Instances after extraction: 190 transistors (156 fingers, 34 dummy fingers), 20 resistors, 2 capacitors.
+
+Longest finger of each sweep group (sibrf.sizing.fingers on designs/upmixer/sky130/fingers.csv): the input devices' gm loss may raise HD3 by half the hd3_264 margin (5.06 dB; gm1 R/2 = 1.667), a mirror's ratio error may move the gain by half the least gain margin (1.13 dB).
+
+| group | figure | allowed error | swept fingers (um) and error | longest finger (um) |
+|---|---|---|---|---|
+| input | gm_ms | 47.42 % of gm | 3.125: -4.21, 6.25: -2.80, 15.625: -13.27, 31.25: -24.74 | 40.00 |
+| mirror | ratio_err_pct | 6.72 points of ratio | 4.955: -0.14, 9.91: +0.06, 19.82: -0.20 | 40.00 |
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
