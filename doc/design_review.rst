@@ -530,9 +530,12 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - Under CI's load one run is slower than on a quiet machine, so a T measured quietly can pass
        45 s while CI runs past its time.
      - A
-     - T is measured with CI's own run beside it (doc/timing.md, "Fingers under load").
+     - T is measured with CI's own run beside it, with one conv run per core and with three
+       (doc/timing.md, "Fingers under load"): SKY130 at N = 190 16.6 to 17.4 s at up to one process
+       per core and 65.6 s at three, so the up-mixer configurations run no more jobs than cores;
+       SG13G2 at N = 773 97 to 114 s at 4 ps, 45.0 to 49.7 s at 10 ps.
      - doc/timing.md, "Fingers under load"
-     - see doc/timing.md: SKY130 within 45 s, SG13G2 not
+     - fixed on SKY130 at one job per core; open on SG13G2 (the SG13G2 fit issue)
    * - Y2
      - SG13G2 was to reach N of about 600 by fewer, wider fingers, which its 10 um finger limit bars;
        one-finger dummies alone leave N near 780.

@@ -97,7 +97,7 @@ SG13G2 = KitDesign(
     pfet="sg13_lv_pmos",
     l_min=0.13,
     switch_finger=10.0,
-    analog_finger=10.0,         # the model card covers fingers up to 10 um
+    analog_finger=10.0,         # the kit's PCells (nmos_maxW) and xschem checks allow fingers up to 10 um
     finger_step=0.01,
     # rsil: rsh 7.0 ohm/sq typical, 6.02 best and 7.98 worst case, head rzspec 4.5 ohm um at each
     # end (SG13G2 resistor model library and its corner library, res_typ, res_bcs, res_wcs)

@@ -175,3 +175,63 @@ the count with one dummy finger per row end, still 2.5 times the 45 s that the b
 not fit CI as sized; doc/upmixer-sizing.md says why and what would change it. The sizing now
 reports N on the expanded view (`python -m sibrf.sizing.upmixer` writes it to
 build/sizing/K/upmixer_core_x.spice), so the two counts are one.
+
+## Fingers under load
+
+The finger study (doc/upmixer-sizing.md, "Fingers") kept every finger of sizes.spice on both kits
+and made each dummy one finger. The expected extracted view therefore shrinks from N = 212 to 190 on
+SKY130 and from 1105 to 773 on SG13G2 (`python -m sibrf.sizing.expand` on the sizing's core netlist,
+before at commit 072893d, after at 3aef545). The dummies are shorted on their own rail, so both
+views give the same figures to every printed digit. One three-tone conv run at tt, one thread,
+`python -m sibrf.sizing.conv --kit K --core VIEW --sizes designs/upmixer/K/sizes.spice --spiral
+designs/upmixer/K/spiral.spice --corner tt [--max-step 10e-12]`, on 2026-12-23 at commit 3aef545:
+
+| load beside the run | load average | step | SKY130 N = 212 | SKY130 N = 190 | SG13G2 N = 1105 | SG13G2 N = 773 |
+|---|---|---|---|---|---|---|
+| CI on a fresh clone (`.ci/run`, empty HOME), the four views at once from 60 s into it | 2.5 to 5.4 | 4 ps | 18.1 s | 16.6 s | 145.1 s | 97.3 s |
+| CI on a fresh clone, two runs at once from 60 s into it | 1.0 to 1.7 | 10 ps | | 9.7 s | | 45.0 s |
+| eight conv runs on 8 cores (three timed, five SKY130 runs in a loop) | 5.4 to 6.4 | 4 ps | | 17.4 s | | 113.5 s |
+| the same | 5.4 to 6.4 | 10 ps | | | | 49.7 s |
+| 24 conv runs on 8 cores (three timed, 21 SKY130 runs in a loop), the load of review Y1 | up to 22.6 | 4 ps | | 65.6 s | | 344.3 s |
+| the same | up to 22.6 | 10 ps | | | | 164.7 s |
+
+Today's CI holds the primitives' configurations alone and keeps the machine at a load of 1 to 5; the
+CI runs beside these timings passed (946 tests, primitives-sg13g2 SIGNOFF PASS, primitives-sky130
+SIGNOFF OPEN on its 'tool:' row), in 148 s wall for the first.
+
+SKY130 at the chosen fingers takes 16.6 to 17.4 s as long as CI keeps one process per core, inside
+the 45 s. Three processes per core (review Y1) make it 65.6 s, past 45 s, so the up-mixer
+configurations must run `signoff run` with no more jobs than cores, not the -j 12 that the critical
+path above assumed. SG13G2 at 4 ps takes 97 to 114 s, two to 2.5 times the budget.
+
+### Step comparison on SG13G2
+
+Because SG13G2 exceeds 45 s, the conv run of its N = 773 view at tt was repeated at 10 ps and at a
+0.5 ps fixed step (`--fixed-step 0.5e-12`, 599.8 s), the two beside each other on a quiet machine
+(10 ps 42.7 s there):
+
+| figure | 0.5 ps | 4 ps | 10 ps | 10 ps less 0.5 ps | bound |
+|---|---|---|---|---|---|
+| gain_ch1_db | 1.4079 | 1.4054 | 1.3901 | -0.018 | 0.1 |
+| gain_ch2_db | 1.2734 | 1.2691 | 1.2402 | -0.033 | 0.1 |
+| gain_ch3_db | 0.8847 | 0.8773 | 0.8274 | -0.057 | 0.1 |
+| flatness_db | 0.5232 | 0.5280 | 0.5628 | +0.040 | 0.1 |
+| hd3_dbc | -42.794 | -42.826 | -42.975 | -0.18 | 0.5 |
+| cs_dbc | 53.233 | 53.234 | 53.228 | -0.005 | 0.5 |
+| sbr_dbc | 52.659 | 52.661 | 52.628 | -0.03 | 0.5 |
+
+Every figure at 10 ps lies within its bound of the 0.5 ps run. The gains read low and flatness
+high, on the rows' safe side. HD3 reads 0.18 dB better, so an HD3 row judged at 10 ps needs more
+than 0.18 dB of margin. Carrier and image stay near 53 dBc at every step, because the 1 ns guard
+does not let the SG13G2 converter settle (review P1); the step is not what limits them. Only tt and
+the nominal die were run; ff_cold and the least of 40 samples are the SG13G2 fit issue's.
+
+What the benches will use and the gap left: the SKY130 benches keep 4 ps (16.6 to 17.4 s). On
+SG13G2, 10 ps with the 1 ns guard takes 45.0 to 49.7 s, up to 10% over the budget, and the guard
+that lets the converter settle (6 ns, doc/upmixer-sizing.md) lengthens each tone's tran from 12.4
+to 17.4 ns, which by the simulated time alone makes about 63 to 70 s. One continuous tran with a
+single 6 ns lead-in and the tones stepped with continuous phase (plan section 5.3) would simulate
+40.1 ns instead of 52.1, about 49 to 54 s by the same scaling; that is a hand estimate, not a run,
+and whether a tone step needs settling of its own is not known. So SG13G2 stays over the budget by
+about 10 to 20% with the single lead-in, and N must fall from 773 to about 600 or less. The SG13G2
+fit issue sets SG13G2's final sizes from this sweep and these figures.

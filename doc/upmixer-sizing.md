@@ -357,20 +357,26 @@ row Q20). Two fingers of 9.91 um would put it near 17 GHz.
 ## Cost of one conv run
 
 N, the transistor instances after extraction (every finger and dummy), counted on the expanded view
-of sibrf.sizing.expand (a whole dummy unit at each row end, as the quad primitive draws them), which
-`make sizing` writes to build/sizing/K/upmixer_core_x.spice; and T, one three-tone conv run of that
-view at tt with one thread. doc/timing.md holds the runs and the critical path.
+of sibrf.sizing.expand (one dummy finger at each row end, as the unit array draws them since commit
+c310da1), which `make sizing` writes to build/sizing/K/upmixer_core_x.spice; and T, one three-tone
+conv run of that view at tt with one thread, CI running beside it (doc/timing.md, "Fingers under
+load", commit 3aef545).
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| fingers | 172 | 719 |
-| N, expanded view | 236 | 1105 |
-| N with one dummy finger at each row end instead | 220 | 775 |
-| T, expanded view | 23.2 s | 185.5 s |
+| fingers | 156 | 719 |
+| N, whole dummy units (before c310da1) | 212 | 1105 |
+| N, one dummy finger at each row end | 190 | 773 |
+| T at 4 ps, N = 212 / 1105 | 18.1 s | 145.1 s |
+| T at 4 ps, N = 190 / 773 | 16.6 s | 97.3 s |
+| T at 10 ps, N = 773 | | 45.0 s |
 
-SKY130 fits the plan's T <= 45 s. SG13G2 does not, by a factor of 2.5 to 4: at 1.08 V its
-converter needs weak-inversion devices, which at the model's 10 um finger limit give about 800 to
-1100 instances. Halving the converter's current (k = 4) brings N to about 470 (one dummy finger
-per row end) but the carrier_suppression share to 0.82 to 0.90.
-Whether SG13G2's extraction keeps a multi-finger device as one instance (ng), as the kit's own LVS
-deck does, decides it; the first extraction of the SG13G2 quad will show it.
+SKY130 fits the plan's T <= 45 s as long as CI keeps one process per core. SG13G2 does not: at 4 ps
+by a factor of about 2, and at 10 ps (within 0.06 dB of a 0.5 ps run in gain, doc/timing.md) it
+sits at the budget before the longer guard that its converter needs. At 1.08 V its converter needs
+weak-inversion devices, which at the kit's 10 um finger limit (its PCells and schematic checks;
+doc/pair.md) give about 800 instances; the sweep shows that a shorter finger gains nothing there
+and a longer one cannot be drawn. Halving the
+converter's current (k = 4) brings N to about 470 but the carrier_suppression share to 0.82 to 0.90.
+Magic extracts every SG13G2 gate as an instance of its own (the extracted pair holds 32 instances of
+9.72 um per device, doc/pair.md). The SG13G2 fit issue sets SG13G2's final sizes.
