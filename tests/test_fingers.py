@@ -128,3 +128,94 @@ def test_the_committed_tables_keep_the_committed_fingers():
         d = upmixer.size(kit)
         assert d.fingers["caps"]["input"] == upmixer.kit_design(kit).analog_finger
         assert d.fingers["allowed"]["input"] > max(abs(q.error_pct) for q in d.fingers["points"]["input"])
+
+
+GATE_HEAD = "group,nf,wf_um,fingers,row,shift_db,run\n"
+MARGINS = {"hd3_264": 5.0, "gain_264": 1.0}
+
+
+def gate_rows(points):
+    """points: (group, nf, wf, fingers, hd3 shift, gain shift)"""
+    return [f"{g},{nf},{wf},{n},hd3_264,{h},r\n{g},{nf},{wf},{n},gain_264,{gn},r" for g, nf, wf, n, h, gn in points]
+
+
+def gate_table(tmp_path, points, head=GATE_HEAD):
+    p = tmp_path / "gate_r.csv"
+    p.write_text("# generated for a test\n" + head + "\n".join(gate_rows(points)) + "\n")
+    return p
+
+
+LONG_SHORT = [("input", 1, 31.25, 16, 2.0, -0.1), ("input", 5, 6.25, 80, 0.1, 0.0),
+              ("switch", 3, 9.68, 48, 1.0, -0.4), ("switch", 6, 4.84, 96, 0.2, -0.1)]
+
+
+def test_gate_choice_keeps_the_sum_within_half_the_margin(tmp_path):
+    t = fingers.read_gate(gate_table(tmp_path, LONG_SHORT))
+    # long input and long switch: hd3 2.0 + 1.0 = 3.0 > 2.5; the fewest fingers that fit: input
+    # short (80 + 48 = 128) against switch short (16 + 96 = 112, hd3 2.2, gain 0.2)
+    assert fingers.choose_gate(t, MARGINS) == {"input": 1, "switch": 6}
+    # just within: a margin of 6.0 lets both long fingers stand (3.0 = 0.5 x 6.0)
+    assert fingers.choose_gate(t, {"hd3_264": 6.0, "gain_264": 1.0}) == {"input": 1, "switch": 3}
+    # just past: 5.99
+    assert fingers.choose_gate(t, {"hd3_264": 5.99, "gain_264": 1.0}) == {"input": 1, "switch": 6}
+
+
+def test_gate_choice_counts_gain_loss_not_gain_gain(tmp_path):
+    pts = [("input", 1, 31.25, 16, 0.0, +2.0), ("input", 5, 6.25, 80, 0.0, 0.0),
+           ("switch", 3, 9.68, 48, 0.0, -0.6), ("switch", 6, 4.84, 96, 0.0, -0.2)]
+    t = fingers.read_gate(gate_table(tmp_path, pts))
+    # the input's gain rise does not pay for the switch's loss of 0.6 dB (over 0.5)
+    assert fingers.choose_gate(t, MARGINS) == {"input": 1, "switch": 6}
+
+
+def test_gate_choice_in_either_order_of_rows(tmp_path):
+    a = fingers.read_gate(gate_table(tmp_path, LONG_SHORT))
+    b = fingers.read_gate(gate_table(tmp_path, list(reversed(LONG_SHORT))))
+    assert fingers.choose_gate(a, MARGINS) == fingers.choose_gate(b, MARGINS)
+
+
+def test_gate_choice_without_a_fit_fails(tmp_path):
+    t = fingers.read_gate(gate_table(tmp_path, LONG_SHORT))
+    with pytest.raises(fingers.FingerError, match="no combination"):
+        fingers.choose_gate(t, {"hd3_264": 0.1, "gain_264": 1.0})
+
+
+def test_gate_choice_needs_every_row(tmp_path):
+    t = fingers.read_gate(gate_table(tmp_path, LONG_SHORT))
+    with pytest.raises(fingers.FingerError, match="lacks flatness"):
+        fingers.choose_gate(t, {**MARGINS, "flatness": 1.0})
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("shift_db", "shift"), "header"),
+    (lambda t: t.replace("hd3_264,2.0", "hd3_88,2.0"), "unknown row"),
+    (lambda t: t.replace("hd3_264,2.0", "hd3_264,x"), "row"),
+    (lambda t: t.replace("input,5,6.25,80,gain_264", "input,5,6.3,80,gain_264"), "two finger widths"),
+    (lambda t: t + "input,5,6.25,80,gain_264,0.0,r\n", "twice"),
+    (lambda t: t.replace("input,1,31.25,16,gain_264,-0.1,r", "input,1,31.25,16,gain_264,-0.1"), "fields"),
+])
+def test_garbled_gate_table_fails(tmp_path, edit, says):
+    p = gate_table(tmp_path, LONG_SHORT)
+    p.write_text(edit(p.read_text()))
+    with pytest.raises(fingers.FingerError, match=says):
+        fingers.read_gate(p)
+
+
+def test_missing_gate_table_fails(tmp_path):
+    with pytest.raises(fingers.FingerError, match="missing"):
+        fingers.read_gate(tmp_path / "none.csv")
+
+
+def test_the_committed_gate_study_sets_the_sky130_fingers():
+    from sibrf.sizing import upmixer
+    d = upmixer.size("sky130")
+    assert d.fingers["gate"]["nf"] == {"input": 2, "mirror": 1, "switch": 6}
+    assert (d.devices["input"].nf, d.devices["input"].finger) == (2, 15.625)
+    assert (d.devices["switch"].nf, d.devices["switch"].finger) == (6, 4.84)
+    assert "gate" not in upmixer.size("sg13g2").fingers
+
+
+def test_the_sizing_refuses_a_missing_gate_table(tmp_path):
+    from sibrf.sizing import upmixer
+    with pytest.raises(fingers.FingerError, match="missing"):
+        upmixer.size("sky130", gate_table=tmp_path / "none.csv")

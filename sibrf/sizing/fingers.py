@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -95,3 +96,73 @@ def ratio_error_allowed(margin_db: float) -> float:
     if not margin_db > 0:
         raise FingerError(f"margin {margin_db} dB: must be positive")
     return 100 * (10 ** (margin_db / 2 / 20) - 1)
+
+
+# GATE RESISTANCE
+# The DC sweep cannot see a finger's gate resistance. The gate study runs the conv benches on the
+# expected extracted view with each group's gates behind the resistance that Magic extracts, one
+# group at a time at each of its candidate fingers, and reads how far each row moves at its worst
+# corner (designs/upmixer/K/gate_r.csv). The groups' moves that worsen a row add up, and together
+# they may spend half of that row's margin; of the combinations that do, the one with the fewest
+# fingers is taken.
+
+GATE_COLUMNS = ["group", "nf", "wf_um", "fingers", "row", "shift_db", "run"]
+WORSE = {"hd3_264": 1, "hd3": 1, "flatness": 1, "flatness_264": 1, "gain_264": -1, "gain_ch3": -1}
+
+
+def read_gate(path) -> dict:
+    """{group: {nf: {"wf_um", "fingers", "shift": {row: dB}}}}; a missing, garbled or incomplete
+    table raises FingerError."""
+    p = Path(path)
+    if not p.is_file():
+        raise FingerError(f"gate study table {p} is missing")
+    lines = [ln for ln in p.read_text().splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or [c.strip() for c in rows[0]] != GATE_COLUMNS:
+        raise FingerError(f"{p}: the header must be {','.join(GATE_COLUMNS)}")
+    out: dict = {}
+    for i, row in enumerate(rows[1:], 2):
+        if len(row) != len(GATE_COLUMNS):
+            raise FingerError(f"{p}: row {i} has {len(row)} fields, not {len(GATE_COLUMNS)}")
+        d = dict(zip(GATE_COLUMNS, (c.strip() for c in row)))
+        if d["row"] not in WORSE:
+            raise FingerError(f"{p}: row {i}: unknown row {d['row']!r}")
+        try:
+            nf, wf, n, shift = int(d["nf"]), float(d["wf_um"]), int(d["fingers"]), float(d["shift_db"])
+        except ValueError as e:
+            raise FingerError(f"{p}: row {i}: {e}") from e
+        if nf < 1 or n < 1 or not wf > 0 or not math.isfinite(shift):
+            raise FingerError(f"{p}: row {i}: nf {nf}, finger {wf} um, {n} fingers, shift {shift}")
+        point = out.setdefault(d["group"], {}).setdefault(nf, {"wf_um": wf, "fingers": n, "shift": {}})
+        if point["wf_um"] != wf or point["fingers"] != n:
+            raise FingerError(f"{p}: row {i}: {d['group']} nf {nf} has two finger widths or counts")
+        if d["row"] in point["shift"]:
+            raise FingerError(f"{p}: row {i}: {d['group']} nf {nf} {d['row']} twice")
+        point["shift"][d["row"]] = shift
+    if not out:
+        raise FingerError(f"{p}: no point")
+    return out
+
+
+def choose_gate(table: dict, margins: dict, share: float = 0.5) -> dict:
+    """{group: nf}: the combination with the fewest fingers whose summed worsening of each row in
+    `margins` stays within `share` of its margin (dB)."""
+    if not margins or any(not m > 0 for m in margins.values()):
+        raise FingerError(f"row margins {margins}: give each a positive margin")
+    for group, points in table.items():
+        for nf, point in points.items():
+            missing = set(margins) - set(point["shift"])
+            if missing:
+                raise FingerError(f"gate study: {group} nf {nf} lacks {', '.join(sorted(missing))}")
+    groups = sorted(table)
+    best = None
+    for combo in itertools.product(*(sorted(table[g]) for g in groups)):
+        worse = {r: sum(max(0.0, WORSE[r] * table[g][nf]["shift"][r]) for g, nf in zip(groups, combo))
+                 for r in margins}
+        if all(worse[r] <= share * margins[r] for r in margins):
+            key = (sum(table[g][nf]["fingers"] for g, nf in zip(groups, combo)), combo)
+            best = key if best is None or key < best else best
+    if best is None:
+        raise FingerError("gate study: no combination of the swept fingers keeps every row within "
+                          f"{share:g} of its margin")
+    return dict(zip(groups, best[1]))

@@ -10,7 +10,7 @@
 | MP1, MP2 | source | 0.5 | 9.67 | 11 | 5 | 531.9 | 4 |
 | MPB | bias_p | 0.5 | 9.67 | 11 | 1 | 106.4 | 1 |
 | MNB, MNP | bias_n | 1 | 9.65 | 2 | 1 | 19.3 | 2 |
-| M5, M6 | follower | 0.5 | 9.82 | 19 | 1 | 186.6 | 4 |
+| M5, M6 | follower | 0.5 | 9.825 | 19 | 1 | 186.7 | 4 |
 | M9, M10 | sink | 1 | 9.65 | 2 | 3 | 57.9 | 4 |
 
 I_T = 1.8 mA per quad pair, I1 = 0.9 mA, i_ref = 180 uA, R = 333 ohm (2 x rsil W 0.5 L 46.33 in parallel), R_L = 2 x rsil W 2 L 27.29 in parallel, tuning MIM 295 fF (14.02 x 14.02 um) per side, compensation MIM 2140 fF per converter side.

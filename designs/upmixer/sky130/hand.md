@@ -3,8 +3,8 @@
 
 | device | role | L (um) | finger (um) | nf | units | W (um) | per block |
 |---|---|---|---|---|---|---|---|
-| M11..M18 | switch | 0.15 | 9.68 | 3 | 2 | 58.1 | 8 |
-| M1, M2 | input | 0.5 | 31.25 | 1 | 4 | 125.0 | 4 |
+| M11..M18 | switch | 0.15 | 4.84 | 6 | 2 | 58.1 | 8 |
+| M1, M2 | input | 0.5 | 15.625 | 2 | 4 | 125.0 | 4 |
 | M3, M4 | mirror | 0.5 | 19.82 | 1 | 4 | 79.3 | 4 |
 | M7, M8 | output | 0.5 | 19.82 | 1 | 8 | 158.6 | 4 |
 | MP1, MP2 | source | 1 | 30.77 | 2 | 5 | 307.7 | 4 |
@@ -13,7 +13,7 @@
 
 I_T = 2.22 mA per quad pair, I1 = 1.11 mA, i_ref = 222 uA, R = 300 ohm (2 x sky130_fd_pr__res_high_po_2p85 W 2.85 L 3.95 in parallel), R_L = 4 x sky130_fd_pr__res_high_po_5p73 W 5.73 L 2.22 in parallel, tuning MIM 390 fF (13.96 x 13.96 um) per side.
 Baseband common mode 1.225 V; LO common mode vdd - 0.4 V; rated load 64.2 fF per side (driver W = 52.8 um at L = 0.15 um behind 1 pF).
-Instances after extraction: 190 transistors (156 fingers, 34 dummy fingers), 20 resistors, 2 capacitors.
+Instances after extraction: 254 transistors (220 fingers, 34 dummy fingers), 20 resistors, 2 capacitors.
 
 Longest finger of each sweep group (sibrf.sizing.fingers on designs/upmixer/sky130/fingers.csv): the input devices' gm loss may raise HD3 by half the hd3_264 margin (5.06 dB; gm1 R/2 = 1.667), a mirror's ratio error may move the gain by half the least gain margin (1.13 dB).
 
@@ -21,6 +21,18 @@ Longest finger of each sweep group (sibrf.sizing.fingers on designs/upmixer/sky1
 |---|---|---|---|---|
 | input | gm_ms | 47.42 % of gm | 3.125: -4.21, 6.25: -2.80, 15.625: -13.27, 31.25: -24.74 | 40.00 |
 | mirror | ratio_err_pct | 6.72 points of ratio | 4.955: -0.14, 9.91: +0.06, 19.82: -0.20 | 40.00 |
+
+Gate study (sibrf.sizing.fingers.choose_gate on designs/upmixer/sky130/gate_r.csv): each group's move of each row (dB) with its gates behind the resistance that Magic extracts; the chosen fingers' worsening may add up to half of each row's margin (hd3_264 5.06, gain_264 1.13, gain_ch3 1.73, flatness 0.98, flatness_264 0.88 dB).
+
+| group | nf | finger (um) | fingers | hd3_264 | gain_264 | gain_ch3 | flatness | flatness_264 | chosen |
+|---|---|---|---|---|---|---|---|---|---|
+| input | 1 | 31.25 | 16 | +1.618 | +0.284 | +0.046 | -0.004 | -0.003 |  |
+| input | 2 | 15.63 | 32 | +0.443 | +0.083 | +0.020 | -0.008 | -0.008 | yes |
+| input | 5 | 6.25 | 80 | +0.103 | +0.044 | +0.038 | -0.001 | -0.001 |  |
+| mirror | 1 | 19.82 | 48 | -0.207 | +0.100 | +0.034 | +0.025 | +0.026 | yes |
+| mirror | 2 | 9.91 | 96 | -0.232 | +0.043 | +0.029 | +0.001 | +0.002 |  |
+| switch | 3 | 9.68 | 48 | +1.117 | -0.759 | -0.753 | +0.100 | +0.075 |  |
+| switch | 6 | 4.84 | 96 | +1.223 | -0.060 | -0.062 | +0.019 | +0.013 | yes |
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -33,9 +45,9 @@ Longest finger of each sweep group (sibrf.sizing.fingers on designs/upmixer/sky1
 | hd3 (dBc) | <= -30 | -71.2 | -75.4 | -67.7 |
 | hd3_264 (dBc) | <= -30 | -64.5 | -56.2 | -57.6 |
 | supply_current (mA) | <= 16 | 13.86 | 13.84 | 13.93 |
-| carrier_suppression share | >= 0.95 | 0.9772 | 0.9889 | 0.9431 |
+| carrier_suppression share | >= 0.95 | 0.9750 | 0.9874 | 0.9400 |
 | sideband_rejection share | >= 0.95 | 1.0000 | 1.0000 | 1.0000 |
-| carrier_suppression_3sigma (dBc) | >= 30 (stretch) | 28.6 | 29.4 | 27.4 |
+| carrier_suppression_3sigma (dBc) | >= 30 (stretch) | 28.5 | 29.3 | 27.4 |
 | sideband_rejection_3sigma (dBc) | >= 30 (stretch) | 36.7 | 37.1 | 35.9 |
 | bandwidth (GHz) | >= 6 (stretch) | 7.57 | 6.24 | 9.22 |
 
@@ -75,5 +87,5 @@ Mismatch, sigma of each part of a path's dc offset current over 2 i_pk (%):
 | input pair | 0.44 | 0.44 | 0.44 |
 | source PMOS | 0.32 | 0.29 | 0.38 |
 | mirror M3:M7 | 0.90 | 0.79 | 1.10 |
-| switch pairs | 0.46 | 0.46 | 0.46 |
-| all | 1.15 | 1.05 | 1.32 |
+| switch pairs | 0.49 | 0.49 | 0.49 |
+| all | 1.16 | 1.07 | 1.33 |
