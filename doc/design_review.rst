@@ -315,9 +315,10 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - pair_1_sky130 keeps the sizing's W, L and units but draws each unit as five fingers of
        6.25 um (10.80 and 9.59 mS extracted). The up-mixer's SKY130 sizing still has fingers of
        31.25 um (M1, M2), 19.82 um (M3, M4, M7, M8), 31.17 um (the bias NMOS MNB, MNP) and 30.77 um
-       (the source and bias PMOS). The finger study (M6) keeps them: the loss stays inside what
-       the converter's rows allow, and a conv run with the long finger's source resistance moved
-       no row by more than 0.71 dB.
+       (the source and bias PMOS). The finger study (M6) found the source-side loss inside what the
+       converter's rows allow (a conv run with the long finger's source resistance moved no row by
+       more than 0.71 dB), but the gates' resistance as Magic extracts it not (Q20): M1 and M2 go to
+       two fingers of 15.625 um, the rest keep theirs.
      - pair_gm and pair_gm_typ in primitives-sky130 (doc/pair.md). tests/test_pair_schematic.py
        holds the unit's W, not its finger, to the sizing. The sweep of doc/pair.md, "Finger width".
      - fixed for the test instance; decided for the up-mixer's sizing (M6), to be confirmed on the
@@ -497,24 +498,29 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - tests/test_inductor2.py
      - listed
    * - Q20
-     - The finger sweep is DC, so it cannot see the poly gate's resistance, which grows with the
-       finger. Twelve SKY130 fingers of 19.82 um (M3 and M7 of one side), each about 640 ohm
-       contacted at one end, give node X 53 ohm in series with about 0.7 pF: a pole near 4.3 GHz
-       against a converter loop of 1.3 to 1.8 GHz, up to about 20 degrees of its phase.
+     - The finger sweep is DC, so it cannot see a finger's gate resistance. Magic lumps it at about
+       28 ohm a square of gate on SKY130 (1158 ohm for a 19.82 um finger, 1705 ohm for 31.25 um at
+       L = 0.5 um). On the expected view at the sizing's fingers of the time, every gate behind
+       that resistance read hd3_264 -32.37 dBc at ff_cold (2.7 dB of its 5.06 dB margin spent),
+       gain_264 -2.27 dB and gain_ch3 -1.98 dB at ss_hot (0.4 and 0.7 dB spent). The switches' gates
+       cost the gain, the input devices' gates HD3; the mirror's gates at node X cost nothing.
      - B
-     - Not made here. The converter's own bench on the extracted vi_converter (fbb and 3 fbb) and
-       the extracted core's runs show it; if it costs a row, the mirror group goes to two fingers of
-       9.91 um (a pole near 17 GHz) through the sizing's finger table, never by hand.
-     - none yet (no converter layout)
-     - open for the SKY130 converter layout
+     - A gate study on the expected view, group by group (doc/probes/gate_r.py,
+       designs/upmixer/sky130/gate_r.csv), and sibrf.sizing.fingers.choose_gate, which lets the
+       groups spend half of each row's margin together: switches in six fingers of 4.84 um, M1 and
+       M2 in two of 15.625 um. With every gate's resistance the chosen view reads hd3_264 -33.76 dBc
+       and gain_264 -1.78 dB. SG13G2's gates extract at 11 to 21 ohm a finger and were not studied.
+     - doc/upmixer-sizing.md, "The gates"; tests/test_fingers.py; the extracted core's runs
+     - fixed on the expected view; to be confirmed on the extracted core
    * - M6
      - The SKY130 core at fingers of at most 6.25 um (all but the switches) holds N = 716 against
        212, and one conv run took 181.9 s against 36.5 s side by side, against T <= 45 s.
      - A
      - The finger is chosen per group from a sweep of the pair and the mirror at the sizing's units
-       (sibrf.sizing.fingers on designs/upmixer/K/fingers.csv), short only where the error reaches
-       what a row allows. Every group keeps its finger on both kits; one-finger dummies bring N to
-       190 (SKY130) and 773 (SG13G2).
+       (sibrf.sizing.fingers on designs/upmixer/K/fingers.csv) and, on SKY130, from a gate study on
+       the expected view (Q20), short only where a measured cost reaches what a row allows. SG13G2
+       keeps every finger; SKY130 splits M1, M2 into two fingers and the switches into six. With
+       one-finger dummies N is 254 (SKY130, 212 before) and 773 (SG13G2, 1105 before).
      - doc/pair.md and doc/mirror.md, "Finger width"; doc/upmixer-sizing.md, "Fingers";
        tests/test_fingers.py; T under CI's load in doc/timing.md
      - fixed on SKY130 (T under 45 s); open on SG13G2 (issue of the SG13G2 fit)

@@ -364,9 +364,11 @@ window: 0.733 mV on SKY130 (at most 1.03) and 0.413 mV on SG13G2 (at most 0.67),
 SIGNOFF PASS but for SKY130's 'tool:' row spiral_r_dc).
 
 The up-mixer's sizing takes these points as its table (doc/upmixer-sizing.md, section "Fingers").
-On SKY130 it keeps M1 and M2 at one finger of 31.25 um: the 25% loss of extracted gm stays inside
-what the converter's rows allow, and a conv run with that source resistance in the expected view
-moved hd3_264 by 0.23 dB the right way.
+On SKY130 the 25% loss of extracted gm at one finger of 31.25 um stays inside what the converter's
+rows allow (a conv run with that source resistance in the expected view moved hd3_264 by 0.23 dB
+the right way), but the gate's resistance as Magic extracts it (1705 ohm a finger at 31.25 um)
+costs 1.6 dB of hd3_264, so the sizing draws M1 and M2 in two fingers of 15.625 um (the gate study
+of doc/upmixer-sizing.md).
 
 ## Open points
 

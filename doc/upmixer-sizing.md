@@ -315,17 +315,18 @@ passed, and the kit's limit caps the result (40 um on SKY130, 10 um on SG13G2). 
 no sweep of their own; the NMOS mirror stands in for them (doc/mirror.md says what it does not
 cover: on SKY130 a pdiff contact is 585 ohm against 185).
 
-| kit | group | swept fingers (um): error | allowed | longest finger | the sizing's fingers |
-|---|---|---|---|---|---|
-| SKY130 | input | 31.25: -24.7%, 15.625: -13.3%, 6.25: -2.8%, 3.125: -4.2% of gm | 47.4% | 40 um | M1, M2: 1 of 31.25 um |
-| SKY130 | mirror | 19.82: -0.20, 9.91: +0.06, 4.955: -0.15 points | 6.7 | 40 um | M3, M4, M7, M8: 1 of 19.82 um; MP1, MP2, MPB: 2 of 30.77 um; MNB, MNP: 1 of 31.17 um |
-| SG13G2 | input | 9.72: -3.1% ... 3.24: -4.3% of gm | 9.0% | 10 um | M1, M2: 8 of 9.72 um; M5, M6: 19 of 9.82 um |
-| SG13G2 | mirror | 8.92: +1.28, 4.46: +0.41 points | 5.6 | 10 um | M3, M4, M7, M8: 4 of 8.92 um; sources 11 of 9.67 um; bias and sink 2 of 9.65 um |
+| kit | group | swept fingers (um): error | allowed | longest finger by the DC sweep |
+|---|---|---|---|---|
+| SKY130 | input | 31.25: -24.7%, 15.625: -13.3%, 6.25: -2.8%, 3.125: -4.2% of gm | 47.4% | 40 um |
+| SKY130 | mirror | 19.82: -0.20, 9.91: +0.06, 4.955: -0.15 points | 6.7 | 40 um |
+| SG13G2 | input | 9.72: -3.1% ... 3.24: -4.3% of gm | 9.0% | 10 um |
+| SG13G2 | mirror | 8.92: +1.28, 4.46: +0.41 points | 5.6 | 10 um |
 
-So the fingers of the committed sizing stand on both kits, and sizes.spice is unchanged by this
-study. On SKY130 this keeps M1 and M2 at one finger of 31.25 um, whose extracted gm is 25% low.
+By the DC sweep alone every finger of the sizing would stand on both kits, M1 and M2 on SKY130 at
+one finger of 31.25 um, whose extracted gm is 25% low. The gate study below shortens two SKY130
+groups.
 
-The hand allowance was checked against a second simulation on SKY130: the expected extracted view
+The source side's hand allowance was checked against a second simulation on SKY130: the expected extracted view
 with 99.6 ohm in the source of each M1/M2 unit (the 24.9 ohm per device that the extracted pair at
 one finger holds, doc/pair.md), `python doc/probes/finger_rs.py build/sizing/sky130/upmixer_core_x.spice
 99.6 OUT`, against the view without it, `python -m sibrf.sizing.conv --kit sky130 --core VIEW
@@ -347,12 +348,61 @@ which the loop-gain argument leaves out, so the hand rule does not give HD3's se
 rise from above in both runs here. Both say that the long finger costs no row. The extracted core
 confirms it against a run at the shortest finger (plan section 5.4; review Y3).
 
-What the sweep does not see: it is a DC measurement, so the gate's poly resistance, which grows
-with the finger, is not in it. A SKY130 finger of 19.82 um at L = 0.5 um, contacted at one end, is
-about 48.2 ohm/sq x 39.6 squares / 3 = 640 ohm (poly sheet of the kit's Magic extraction rules).
-Twelve such fingers of M3 and M7 on one side's node X give 53 ohm in series with their gates (about
-0.7 pF by the table), a pole near 4.3 GHz, against a converter loop of 1.3 to 1.8 GHz (doc/design_review.rst,
-row Q20). Two fingers of 9.91 um would put it near 17 GHz.
+### The gates
+
+The DC sweep cannot see a finger's gate resistance, which grows with the finger. Magic's rc
+extraction lumps it: the extracted sweep cells give each SKY130 finger's gate 1158 ohm at 19.82 um
+and 1705 ohm at 31.25 um (L = 0.5 um), about 28 ohm a square of gate (27.3 and 29.2), where the
+poly sheet is 48.2 ohm/sq; an SG13G2 finger gets 11 to 21 ohm (solved from the REF and G1 nets of
+the sweep's extracted netlists, a scratch script not kept). So the study runs on SKY130 alone.
+
+`python doc/probes/gate_r.py OUT RUN` sizes the block with each group at each candidate finger,
+writes the expected view, puts that group's gates alone behind 28 ohm a square (doc/probes/finger_rs.py),
+and runs conv and conv264 at each row's worst corner: hd3_264 at ff_cold and 1.8 V, gain_264 and
+flatness_264 at ss_hot (conv264), gain_ch3 and flatness at ss_hot (conv). Each row's move against
+the view without gate resistors at the DC sweep's fingers goes into designs/upmixer/sky130/gate_r.csv
+(run at commit d52974e). `sibrf.sizing.fingers.choose_gate` adds up the moves that worsen each row
+over the groups and takes the combination with the fewest fingers whose sum stays within half of
+each row's margin on the expected view (hd3_264 5.06, gain_264 1.13, gain_ch3 1.73, flatness 0.98,
+flatness_264 0.88 dB, doc/upmixer-sky130.md "Margin for extraction" before this change):
+
+| group | nf x finger | fingers | hd3_264 | gain_264 | gain_ch3 | flatness | flatness_264 | chosen |
+|---|---|---|---|---|---|---|---|---|
+| input (M1, M2) | 1 x 31.25 um | 16 | +1.618 | +0.284 | +0.046 | -0.003 | -0.003 | |
+| input | 2 x 15.625 um | 32 | +0.443 | +0.083 | +0.021 | -0.008 | -0.008 | yes |
+| input | 5 x 6.25 um | 80 | +0.103 | +0.044 | +0.038 | -0.001 | -0.001 | |
+| switch (M11..M18) | 3 x 9.675 um | 48 | +1.119 | -0.759 | -0.752 | +0.100 | +0.075 | |
+| switch | 6 x 4.84 um | 96 | +1.222 | -0.061 | -0.063 | +0.019 | +0.014 | yes |
+| mirror (M3, M4, M7, M8) | 1 x 19.82 um | 48 | -0.207 | +0.100 | +0.034 | +0.025 | +0.026 | yes |
+| mirror | 2 x 9.91 um | 96 | -0.232 | +0.043 | +0.029 | +0.001 | +0.002 | |
+
+The switches' gates cost 0.76 dB of gain at three fingers, more than half of gain_264's margin, so
+they go to six fingers of 4.84 um. Six fingers cost HD3 by their own drain and source perimeter
+(the same view without gate resistors reads hd3_264 -34.49 dBc, 0.57 dB over the base), which is
+why their hd3_264 move does not fall with the resistance. The input devices' gates, in series with
+the baseband drive, cost 1.6 dB of hd3_264 at one finger; with the switches' 1.2 dB that passes
+half the margin, so M1 and M2 go to two fingers of 15.625 um. The gates of the mirror at node X cost
+nothing. The source PMOS, the bias devices and their gates sit on dc bias nodes and were not
+studied. sizes.spice now carries switch_nf 6 (4.84 um) and input_nf 2 (15.625 um); N goes from 190
+to 254.
+
+The sum rule was checked against one run with every gate of the chosen view behind 28 ohm a
+square at once (`python doc/probes/finger_rs.py build/sizing/sky130/upmixer_core_x.spice OUT
+--gate 28`, then the conv commands above, at commit d52974e):
+
+| figure | chosen view | with every gate's resistance | move against the base view | sum of the groups' moves |
+|---|---|---|---|---|
+| hd3_264, ff_cold, 1.8 V (dBc) | -34.48 | -33.76 | +1.30 | +1.46 |
+| gain_264 least, ss_hot (dB) | -1.770 | -1.778 | +0.10 | +0.12 |
+| gain_ch3, ss_hot (dB) | -1.170 | -1.294 | -0.02 | -0.01 |
+| flatness, ss_hot (dB) | 1.015 | 1.078 | +0.05 | +0.04 |
+| flatness_264, ss_hot (dB) | 1.108 | 1.168 | +0.05 | +0.03 |
+
+The base view (the DC sweep's fingers, no gate resistors) reads -35.06 dBc, -1.878, -1.276, 1.025 and 1.118 dB. The moves add up within 0.16 dB. At the committed fingers before this study the same run read
+hd3_264 -32.37 dBc, gain_264 -2.27 dB and gain_ch3 -1.98 dB: the gates of the long fingers would
+have spent 2.7 dB of hd3_264's 5.06 and 0.70 dB of gain. The poly gate of a real finger, fed at
+one end, has about a third of the lumped figure; the study takes the extraction as signoff will
+judge it.
 
 ## Cost of one conv run
 

@@ -48,10 +48,10 @@ DUT_path. Two thin tops include each body:
 tests/test_bench_bodies.py holds each pair of tops to the same body and the same bb_multiple,
 holds every body to one rated_load on RFP and one on RFN, and holds the conv body to alter-only
 tone changes. Both benches place the spiral's lumped model (spiral_sky130) in each spiral's place,
-the one stand-in the plan allows, and the rated load from sizes.spice on both sides. The runs below
-were made before the spiral's drawing (doc/spiral.md) added the outer end's met4 lead to the model:
-its R_dc is now 9.206 ohm, not 9.136, which moves the hand figures by at most 0.02 dB and leaves
-sizes.spice as it was. They were not rerun.
+the one stand-in the plan allows, and the rated load from sizes.spice on both sides. The runs of the
+sections "Results on the schematic" to "Crossings" were made again at commit 5610dcb, with the
+finger study's fingers and the spiral model whose R_dc includes the outer end's met4 lead (9.206
+ohm). The section "Sizing iteration" keeps the runs of its own commits.
 
 - **conv and conv264.** I baseband cos and Q sin (vbb_pp / 4 peak per side), I-path LO cos and
   Q-path LO -sin (vlo_pk per side around vdd - 0.4 V), so the wanted tone is flo + fbb. One run
@@ -69,41 +69,50 @@ on the sizing's netlist of the first choices, before the iteration below).
 
 ## Results on the schematic
 
-Run: `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic -j 8` (50 s wall on
-8 cores, 12 corner runs and 40 samples). hd3, hd3_264 and supply_current are judged at 1.8 V at
+Run: `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic -j 8` (12 corner runs
+and 40 samples), at commit 5610dcb, with the fingers of the finger study (M1 and M2 in two fingers
+of 15.625 um, the switches in six of 4.84 um; doc/upmixer-sizing.md, "Fingers"). hd3, hd3_264 and supply_current are judged at 1.8 V at
 every corner, the mismatch rows at tt and 1.62 V. The other rows take each corner's supply.
 
 | row | limit | tt | ss_hot | ff_cold | margin |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | >= -3 | 2.47 | 0.37 | 4.70 | 3.37 |
-| gain_ch2 (dB) | >= -3 | 2.43 | 0.02 | 5.06 | 3.02 |
-| gain_ch3 (dB) | >= -3 | 2.10 | -0.50 | 5.05 | 2.50 |
-| flatness (dB) | <= 2 | 0.37 | 0.87 | 0.36 | 1.13 |
-| hd3 at 1.8 V (dBc) | <= -30 | -40.96 | -43.40 | -36.51 | 6.51 |
-| supply_current at 1.8 V (mA) | <= 16 | 13.72 | 13.79 | 13.67 | 2.21 |
-| gain_264, least (dB) | >= -3 | 1.71 | -1.01 | 4.71 | 1.99 |
-| flatness_264 (dB) | <= 2 | 0.56 | 0.99 | 0.24 | 1.01 |
-| hd3_264 at 1.8 V (dBc) | <= -30 | -39.21 | -41.92 | -35.26 | 5.26 |
-| bandwidth (GHz), stretch | >= 6 | 7.47 | 6.04 | 9.08 | 0.04 |
+| gain_ch1 (dB) | >= -3 | 2.66 | 0.60 | 4.77 | 3.60 |
+| gain_ch2 (dB) | >= -3 | 2.65 | 0.29 | 5.15 | 3.29 |
+| gain_ch3 (dB) | >= -3 | 2.36 | -0.20 | 5.16 | 2.80 |
+| flatness (dB) | <= 2 | 0.30 | 0.80 | 0.39 | 1.20 |
+| hd3 at 1.8 V (dBc) | <= -30 | -40.38 | -43.21 | -35.95 | 5.95 |
+| supply_current at 1.8 V (mA) | <= 16 | 13.72 | 13.78 | 13.68 | 2.22 |
+| gain_264, least (dB) | >= -3 | 1.98 | -0.69 | 4.80 | 2.31 |
+| flatness_264 (dB) | <= 2 | 0.50 | 0.93 | 0.26 | 1.07 |
+| hd3_264 at 1.8 V (dBc) | <= -30 | -38.81 | -41.88 | -34.96 | 4.96 |
+| bandwidth (GHz), stretch | >= 6 | 7.62 | 6.20 | 9.17 | 0.20 |
 
 | mismatch row, tt, 1.62 V, 40 samples | limit | figure | per sample |
 |---|---|---|---|
-| carrier_suppression (share) | >= 0.95 | 1.00 | cs_dbc 33.1 to 53.3 dBc, sigma 4.66 dB |
-| sideband_rejection (share) | >= 0.95 | 1.00 | sbr_dbc 39.7 to 64.3 dBc, sigma 5.81 dB |
+| carrier_suppression (share) | >= 0.95 | 1.00 | cs_dbc 33.2 to 53.3 dBc, sigma 4.66 dB |
+| sideband_rejection (share) | >= 0.95 | 1.00 | sbr_dbc 39.7 to 63.6 dBc, sigma 5.65 dB |
 | carrier_suppression_3sigma (dBc), stretch | >= 30 | 25.5, missed | mean less 3 sigma |
-| sideband_rejection_3sigma (dBc), stretch | >= 30 | 34.2 | mean less 3 sigma |
+| sideband_rejection_3sigma (dBc), stretch | >= 30 | 34.5 | mean less 3 sigma |
 
-The least carrier suppression of the 40 samples is 33.1 dBc, 3.1 dB over the 30 dBc that a sample
+Before the finger study (M1 and M2 in one finger of 31.25 um, the switches in three of 9.68 um)
+the same run read gains 0.15 to 0.30 dB lower, hd3_264 -35.26 dBc at ff_cold and the bandwidth
+6.04 GHz at ss_hot. The six-finger switches add drain perimeter, which costs 0.3 dB of hd3_264 and
+gives a little gain back at the higher channels (a different split of the node's capacitance
+between the junctions and the tuning MIM). The carrier figures barely move, because the kit's
+mismatch draws on an instance's W, which the split into fingers keeps.
+
+The least carrier suppression of the 40 samples is 33.2 dBc, 3.2 dB over the 30 dBc that a sample
 must reach. The 3-sigma stretch row is missed because cs_dbc in dB is skewed toward high values
 (a log of a near-Rayleigh offset), so the mean less three sigma lies below every sample. The hand
 figure was 28.6 dBc (hand.md).
 
-In the same run each sample's gains vary by sigma 0.044 dB, HD3 by 0.23 dB and the supply current
+In the same run each sample's gains vary by sigma 0.044 dB, HD3 by 0.22 dB and the supply current
 by 0.13 mA.
 
 The rows judge mismatch at tt only. Once, outside the rows, we drew the same 40 samples at the
 two other corners and 1.62 V (`signoff sim signoff/upmixer-sky130.toml conv --schematic --corner
-ss_hot,ff_cold -j 8`, 85 s wall):
+ss_hot,ff_cold -j 3`, at 5610dcb; the figures equal those before the finger study to the digits
+shown):
 
 | corner | cs share | least cs_dbc | cs sigma (dB) | sbr share | least sbr_dbc |
 |---|---|---|---|---|---|
@@ -119,31 +128,33 @@ would come up with probability 0.943^40 = 0.095, so the hand model is likely pes
 ### One die at every tone
 
 `cd build/probe && ngspice -b ../../benches/sky130/conv_probe.sp`, with the kit's spinit copied to
-build/probe/.spiceinit, runs the conv body in plain ngspice with the mismatch switch on and seed 7. It prints the delvto of xquad_i's M11_0 after each tone: 3.196575e-03 V at all three. The
+build/probe/.spiceinit, runs the conv body in plain ngspice with the mismatch switch on and seed 7. It prints the delvto of xquad_i's M11_0 after each tone: 3.196575e-03 V at all three (rerun at
+5610dcb with the six-finger switches: the same figure, since the instance's W is unchanged). The
 alter of the LO sources keeps the die, which a reset in plain ngspice or CACE would not.
 
 ### Resampling against a fixed fine step
 
 `python -m sibrf.sizing.conv --kit sky130 --core build/schematic/sky130/upmixer_core.spice --corner tt`
-reproduces the signoff conv run at tt to every printed digit (gain_ch1 2.4697 dB), since it writes
-the same sources and alter sequence. With `--fixed-step 0.5e-12` in place of the 4 ps maximum step:
+reproduces the signoff conv run at tt to every printed digit (gain_ch1 2.6594 dB at 5610dcb), since
+it writes the same sources and alter sequence. With `--fixed-step 0.5e-12` in place of the 4 ps
+maximum step (both at 5610dcb):
 
 | figure | 4 ps, resampled | 0.5 ps fixed | difference |
 |---|---|---|---|
-| gain_ch1 (dB) | 2.4697 | 2.4746 | 0.005 |
-| gain_ch2 (dB) | 2.4257 | 2.4330 | 0.007 |
-| gain_ch3 (dB) | 2.1043 | 2.1152 | 0.011 |
-| flatness (dB) | 0.3654 | 0.3593 | 0.006 |
-| hd3 (dBc) | -40.96 | -40.92 | 0.04 |
-| cs (dBc) | 96.13 | 96.06 | 0.07 |
-| idd (mA) | 13.724 | 13.724 | 0.000 |
+| gain_ch1 (dB) | 2.6594 | 2.6640 | 0.005 |
+| gain_ch2 (dB) | 2.6519 | 2.6587 | 0.007 |
+| gain_ch3 (dB) | 2.3621 | 2.3724 | 0.010 |
+| flatness (dB) | 0.2973 | 0.2915 | 0.006 |
+| hd3 (dBc) | -40.38 | -40.33 | 0.05 |
+| cs (dBc) | 96.18 | 96.09 | 0.08 |
+| idd (mA) | 13.718 | 13.717 | 0.000 |
 
-The fine run took 52 s against 11 s.
+The fine run took 54.7 s against 11.3 s, four runs side by side.
 
 ### |Z| against the sizing note
 
-The ac bench reads |Z| per side at flo1 + fbb as 79.39 ohm at tt. The hand figure of the sizing
-(hand.md) is 79.7 ohm, 0.4 % higher.
+The ac bench reads |Z| per side at flo1 + fbb as 80.55 ohm at tt (5610dcb; 79.39 ohm before the
+finger study). The hand figure of the sizing (hand.md) is 79.7 ohm, 1.1 % lower.
 
 ## Sizing iteration
 
@@ -183,41 +194,48 @@ sibrf.sizing.expand`) is the expected extracted core: one instance per finger, d
 and C on every net. The runs below are `python -m sibrf.sizing.conv --kit sky130 --core
 build/sizing/sky130/upmixer_core_x.spice` at the corner named:
 
-| figure | schematic | expected extracted | cost | margin left |
-|---|---|---|---|---|
-| gain_ch3, ss_hot (dB) | -0.50 | -1.27 | 0.77 | 1.73 |
-| flatness, ss_hot (dB) | 0.87 | 1.02 | 0.15 | 0.98 |
-| gain_264, ss_hot (dB) | -1.01 | -1.87 | 0.86 | 1.13 |
-| flatness_264, ss_hot (dB) | 0.99 | 1.12 | 0.13 | 0.88 |
-| hd3_264, ff_cold, 1.8 V (dBc) | -35.26 | -35.06 | 0.20 | 5.06 |
+At the fingers of the finger study (commit 5610dcb, N = 254), and with every gate behind the
+resistance that Magic extracts (28 ohm a square, `python doc/probes/finger_rs.py VIEW OUT --gate 28`;
+doc/upmixer-sizing.md, "The gates"):
 
-These runs used the expanded view with a whole dummy unit at each row end. With one dummy finger
-at each row end instead (N = 190 against 212, commit c310da1; doc/upmixer-sizing.md, "Fingers"),
-the same commands on the new view read gain_ch3 -1.28 dB and flatness 1.03 dB at ss_hot, gain_264
--1.88 dB and flatness_264 1.12 dB at ss_hot, and hd3_264 -35.06 dBc at ff_cold and 1.8 V: within
-0.01 dB of the table. The finger study left every finger of sizes.spice as it was, so the schematic
-and its runs above stand unchanged.
+| figure | schematic | expected extracted | with the gates' resistance | cost | margin left |
+|---|---|---|---|---|---|
+| gain_ch3, ss_hot (dB) | -0.20 | -1.17 | -1.29 | 1.09 | 1.71 |
+| flatness, ss_hot (dB) | 0.80 | 1.02 | 1.08 | 0.28 | 0.92 |
+| gain_264, ss_hot (dB) | -0.69 | -1.77 | -1.78 | 1.09 | 1.22 |
+| flatness_264, ss_hot (dB) | 0.93 | 1.11 | 1.17 | 0.24 | 0.83 |
+| hd3_264, ff_cold, 1.8 V (dBc) | -34.96 | -34.48 | -33.76 | 1.20 | 3.76 |
+
+Before the finger study (one finger of 31.25 um for M1 and M2, three of 9.68 um for the switches,
+a whole dummy unit at each row end, N = 212) the expected view read gain_ch3 -1.27 dB, flatness
+1.02 dB, gain_264 -1.87 dB, flatness_264 1.12 dB and hd3_264 -35.06 dBc, the margins that the
+study shares out; with the gates' resistance it would have read gain_ch3 -1.98 dB, gain_264
+-2.27 dB and hd3_264 -32.37 dBc. One dummy finger at each row end instead of a whole unit (N = 190,
+commit c310da1) moved none of these by more than 0.01 dB.
 
 The spirals are the lumped model in both views. Their own extracted wiring, the pads and the
-routing to them are not in the expanded view. The ac bench's bandwidth at ss_hot, 6.04 GHz, is on
+routing to them are not in the expanded view. The ac bench's bandwidth at ss_hot, 6.20 GHz, is near
 the stretch row's edge and is expected to fall under it after extraction (doc/design_review.rst,
 W5).
 
 ## Crossings
 
-Run once outside CI, conv on the schematic:
+Run once outside CI, conv on the schematic, at commit 5610dcb (the finger study's fingers):
 
 | crossing | command | gain_ch3 (dB) | flatness (dB) | hd3 (dBc) | cs, sbr (dBc) | idd (mA) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V, passives high | `signoff sim ... conv --schematic --corner ss_hot --at temp=-40 --at vdd=1.62 --samples 0` | 0.40 | 0.79 | -40.67 | 94.3, 94.1 | 12.63 |
-| ff, 85 C, 1.62 V, passives low | `signoff sim ... conv --schematic --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0` | 3.47 | 0.31 | -38.72 | 93.4, 93.0 | 13.32 |
-| ff, -40 C, 1.98 V, passives high | `python -m sibrf.sizing.conv --kit sky130 --core build/schematic/sky130/upmixer_core.spice --corner ff_cold --passives high` | 4.00 | 0.35 | -38.79 | 90.5, 90.3 | 13.15 |
-| ss, 85 C, 1.62 V, passives low | `python -m sibrf.sizing.conv ... --corner ss_hot --passives low` | 0.56 | 0.90 | -42.31 | 95.2, 95.0 | 14.12 |
+| ss, -40 C, 1.62 V, passives high | `signoff sim ... conv --schematic --corner ss_hot --at temp=-40 --at vdd=1.62 --samples 0` | 0.64 | 0.73 | -40.27 | 94.4, 94.1 | 12.63 |
+| ff, 85 C, 1.62 V, passives low | `signoff sim ... conv --schematic --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0` | 3.62 | 0.34 | -38.36 | 93.9, 93.6 | 13.32 |
+| ff, -40 C, 1.98 V, passives high | `python -m sibrf.sizing.conv --kit sky130 --core build/schematic/sky130/upmixer_core.spice --corner ff_cold --passives high` | 0.65 | 0.89 | -41.88 | 95.2, 94.9 | 14.13 |
+| ss, 85 C, 1.62 V, passives low | `python -m sibrf.sizing.conv ... --corner ss_hot --passives low` | 4.32 | 0.45 | -38.72 | 91.4, 91.1 | 13.14 |
 
-Every crossing meets every row. Slow and cold at 1.62 V, where the quad's Ron bench reads highest,
-keeps 3.4 dB of gain margin.
+Every crossing meets every row. The two passive crossings read about the figures that this table
+gave, before the finger study, to the other passive crossing (4.00 dB and 0.56 dB of gain_ch3, idd
+13.15 and 14.12 mA, and the same cs and sbr), so the earlier table most likely had the two rows'
+figures exchanged; the earlier commit was not run again to confirm it. High passives (R and C
+high) against fast transistors is the lowest gain, 0.65 dB on Channel 3, 3.65 dB over the row.
 
 The ac bench at the two crossings of temperature and supply (`signoff sim ... ac --schematic
---corner ss_hot --at temp=-40 --at vdd=1.62`, and ff_cold at 85 C): bandwidth 6.31 and 8.78 GHz,
-|Z| at flo1 + fbb 74.5 and 82.7 ohm. The ac bench was not run at the passive crossings, which
-signoff sim cannot set and the conv deck of `sibrf.sizing.conv` does not cover.
+--corner ss_hot --at temp=-40 --at vdd=1.62`, and ff_cold at 85 C), at 5610dcb: bandwidth 6.45 and
+8.87 GHz, |Z| at flo1 + fbb 75.8 and 83.0 ohm. The ac bench was not run at the passive crossings,
+which signoff sim cannot set and the conv deck of `sibrf.sizing.conv` does not cover.
