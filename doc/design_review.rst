@@ -537,9 +537,9 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        45 s while CI runs past its time.
      - A
      - T is measured with CI's own run beside it, with one conv run per core and with three
-       (doc/timing.md, "Fingers under load"): SKY130 at N = 190 16.6 to 17.4 s at up to one process
-       per core and 65.6 s at three, so the up-mixer configurations run no more jobs than cores;
-       SG13G2 at N = 773 97 to 114 s at 4 ps, 45.0 to 49.7 s at 10 ps.
+       (doc/timing.md, "Fingers under load"): SKY130 at the chosen fingers (N = 254) 21.1 to 22.6 s
+       at up to one process per core and 85.3 s at three, so the up-mixer configurations run no
+       more jobs than cores; SG13G2 at N = 773 97 to 114 s at 4 ps, 45.0 to 49.7 s at 10 ps.
      - doc/timing.md, "Fingers under load"
      - fixed on SKY130 at one job per core; open on SG13G2 (the SG13G2 fit issue)
    * - Y2

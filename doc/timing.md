@@ -178,8 +178,9 @@ build/sizing/K/upmixer_core_x.spice), so the two counts are one.
 
 ## Fingers under load
 
-The finger study (doc/upmixer-sizing.md, "Fingers") kept every finger of sizes.spice on both kits
-and made each dummy one finger. The expected extracted view therefore shrinks from N = 212 to 190 on
+The finger study's DC sweep (doc/upmixer-sizing.md, "Fingers") kept every finger of sizes.spice on
+both kits, and each dummy became one finger; its gate study then split SKY130's M1 and M2 into two
+fingers and the switches into six (N = 254, at the end of this section). The expected extracted view therefore shrinks from N = 212 to 190 on
 SKY130 and from 1105 to 773 on SG13G2 (`python -m sibrf.sizing.expand` on the sizing's core netlist,
 before at commit 072893d, after at 3aef545). The dummies are shorted on their own rail, so both
 views give the same figures to every printed digit. One three-tone conv run at tt, one thread,
@@ -235,3 +236,19 @@ single 6 ns lead-in and the tones stepped with continuous phase (plan section 5.
 and whether a tone step needs settling of its own is not known. So SG13G2 stays over the budget by
 about 10 to 20% with the single lead-in, and N must fall from 773 to about 600 or less. The SG13G2
 fit issue sets SG13G2's final sizes from this sweep and these figures.
+
+### At the gate study's fingers
+
+The gate study (doc/upmixer-sizing.md, "The gates") brought SKY130's view to N = 254. The same
+conv run at tt, 4 ps, at commit e8722b0, and SG13G2's view (N = 773; its follower's finger moved
+from 9.82 to 9.825 um with the 5 nm grid) beside it:
+
+| load beside the run | load average | SKY130 N = 254, 4 ps | SG13G2 N = 773, 4 ps | SG13G2 N = 773, 10 ps |
+|---|---|---|---|---|
+| CI on a fresh clone (960 tests, both configurations whole, passed in 153 s wall), the three runs at once from 60 s into it | 0.6 to 4.0 | 21.1 s | 104.3 s | 46.9 s |
+| eight conv runs on 8 cores (one timed, seven SKY130 runs in a loop) | up to 3.7 when it ended, 40 s in | 22.6 s | | |
+| 24 conv runs on 8 cores (one timed, 23 in a loop) | 20.5 when it ended | 85.3 s | | |
+
+SKY130 at N = 254 keeps within the 45 s at up to one process per core (21.1 and 22.6 s), and
+passes it at three per core (85.3 s). The load averages of the two loop runs lag, since they
+were read when the timed run ended.

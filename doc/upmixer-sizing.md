@@ -414,12 +414,14 @@ load", commit 3aef545).
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| fingers | 156 | 719 |
+| fingers, before the gate study | 156 | 719 |
 | N, whole dummy units (before c310da1) | 212 | 1105 |
 | N, one dummy finger at each row end | 190 | 773 |
+| N, the gate study's fingers (SKY130: 220 fingers) | 254 | 773 |
 | T at 4 ps, N = 212 / 1105 | 18.1 s | 145.1 s |
 | T at 4 ps, N = 190 / 773 | 16.6 s | 97.3 s |
-| T at 10 ps, N = 773 | | 45.0 s |
+| T at 4 ps, N = 254 / 773 (commit e8722b0) | 21.1 s | 104.3 s |
+| T at 10 ps, N = 773 | | 45.0 s, 46.9 s at e8722b0 |
 
 SKY130 fits the plan's T <= 45 s as long as CI keeps one process per core. SG13G2 does not: at 4 ps
 by a factor of about 2, and at 10 ps (within 0.06 dB of a 0.5 ps run in gain, doc/timing.md) it
