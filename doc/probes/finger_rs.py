@@ -1,9 +1,4 @@
-"""Probe: the expected extracted view with what Magic's rc extraction adds to a long finger
-(doc/pair.md and doc/mirror.md, "Finger width"): a resistor in each source of M1 and M2, and a
-resistor in each finger's gate of OHMS_PER_SQUARE times W/L, to check the finger choice of
-sibrf.sizing.fingers against conv runs. Not CI.
-Run: python doc/probes/finger_rs.py VIEW OUT [--source OHMS_PER_UNIT] [--gate OHMS_PER_SQUARE [--only REGEX]]
-"""
+"""Probe: the expected extracted view with the source and gate resistance that Magic gives a long finger."""
 import argparse
 import re
 from pathlib import Path

@@ -1,11 +1,4 @@
-"""Probe: the gate-resistance study of the SKY130 up-mixer's fingers (doc/upmixer-sizing.md,
-"Fingers"). For each group and each candidate finger count it sizes the block with that finger,
-writes the expected extracted view, puts the group's gates behind the resistance that Magic
-extracts (OHMS_SQ a square of poly), runs conv and conv264 at each row's worst corner, and writes
-each row's move against the view without gate resistors at the DC sweep's fingers:
-designs/upmixer/sky130/gate_r.csv. Not CI; the sizing reads the table.
-Run: python doc/probes/gate_r.py OUT RUN [-j N]
-"""
+"""Probe: the gate-resistance study of the SKY130 fingers, written to designs/upmixer/sky130/gate_r.csv."""
 import argparse
 import os
 import re

@@ -25,20 +25,27 @@ class Point:
     run: str
 
 
+def table_rows(p: Path, columns: list, what: str) -> list:
+    """(line number, {column: text}) of a CSV table with `columns`, comment lines left out."""
+    if not p.is_file():
+        raise FingerError(f"{what} {p} is missing")
+    lines = [ln for ln in p.read_text().splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or [c.strip() for c in rows[0]] != columns:
+        raise FingerError(f"{p}: the header must be {','.join(columns)}")
+    out = []
+    for i, row in enumerate(rows[1:], 2):
+        if len(row) != len(columns):
+            raise FingerError(f"{p}: row {i} has {len(row)} fields, not {len(columns)}")
+        out.append((i, dict(zip(columns, (c.strip() for c in row)))))
+    return out
+
+
 def read(path) -> dict[str, list[Point]]:
     """The table's points by group; a missing, garbled or incomplete table raises FingerError."""
     p = Path(path)
-    if not p.is_file():
-        raise FingerError(f"finger sweep table {p} is missing")
-    lines = [ln for ln in p.read_text().splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
-    rows = list(csv.reader(lines))
-    if not rows or [c.strip() for c in rows[0]] != COLUMNS:
-        raise FingerError(f"{p}: the header must be {','.join(COLUMNS)}")
     out: dict[str, list[Point]] = {}
-    for i, row in enumerate(rows[1:], 2):
-        if len(row) != len(COLUMNS):
-            raise FingerError(f"{p}: row {i} has {len(row)} fields, not {len(COLUMNS)}")
-        d = dict(zip(COLUMNS, (c.strip() for c in row)))
+    for i, d in table_rows(p, COLUMNS, "finger sweep table"):
         if d["group"] not in FIGURES:
             raise FingerError(f"{p}: row {i}: unknown group {d['group']!r}")
         if d["figure"] != FIGURES[d["group"]]:
@@ -99,12 +106,7 @@ def ratio_error_allowed(margin_db: float) -> float:
 
 
 # GATE RESISTANCE
-# The DC sweep cannot see a finger's gate resistance. The gate study runs the conv benches on the
-# expected extracted view with each group's gates behind the resistance that Magic extracts, one
-# group at a time at each of its candidate fingers, and reads how far each row moves at its worst
-# corner (designs/upmixer/K/gate_r.csv). The groups' moves that worsen a row add up, and together
-# they may spend half of that row's margin; of the combinations that do, the one with the fewest
-# fingers is taken.
+# The moves of one group at a time add up over the groups; only moves that worsen a row count.
 
 GATE_COLUMNS = ["group", "nf", "wf_um", "fingers", "row", "shift_db", "run"]
 WORSE = {"hd3_264": 1, "hd3": 1, "flatness": 1, "flatness_264": 1, "gain_264": -1, "gain_ch3": -1}
@@ -114,17 +116,8 @@ def read_gate(path) -> dict:
     """{group: {nf: {"wf_um", "fingers", "shift": {row: dB}}}}; a missing, garbled or incomplete
     table raises FingerError."""
     p = Path(path)
-    if not p.is_file():
-        raise FingerError(f"gate study table {p} is missing")
-    lines = [ln for ln in p.read_text().splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
-    rows = list(csv.reader(lines))
-    if not rows or [c.strip() for c in rows[0]] != GATE_COLUMNS:
-        raise FingerError(f"{p}: the header must be {','.join(GATE_COLUMNS)}")
     out: dict = {}
-    for i, row in enumerate(rows[1:], 2):
-        if len(row) != len(GATE_COLUMNS):
-            raise FingerError(f"{p}: row {i} has {len(row)} fields, not {len(GATE_COLUMNS)}")
-        d = dict(zip(GATE_COLUMNS, (c.strip() for c in row)))
+    for i, d in table_rows(p, GATE_COLUMNS, "gate study table"):
         if d["row"] not in WORSE:
             raise FingerError(f"{p}: row {i}: unknown row {d['row']!r}")
         try:
