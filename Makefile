@@ -9,17 +9,22 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
 # configurations that CI judges whole (signoff/NAME.toml)
-CONFIGS := primitives-sky130 primitives-sg13g2
+CONFIGS := primitives-sky130 primitives-sg13g2 upmixer-sky130
 # test instances (tests/cases/NAME/params.toml -> build/gds/NAME.gds)
 SKY130_CELLS := quad_sky130 quad_sky130_min pair_1_sky130 mirror_1to4_sky130 pair_ring_sky130 \
-                res_50_sky130 res_ratio_sky130 spiral_2n_sky130
+                res_50_sky130 res_ratio_sky130 spiral_2n_sky130 cap_mim_sky130
 SG13G2_CELLS := quad_sg13g2 quad_sg13g2_min pair_1_sg13g2 mirror_1to4_sg13g2 pair_ring_sg13g2 \
                 res_50_sg13g2 res_ratio_sg13g2 spiral_2n_sg13g2
-GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds)
+# cells of the up-mixer drawn so far (python -m sibrf.blocks.upmixer), each from sizes.spice
+UPMIXER_SKY130 := vi_converter load
+BLOCK_GDS := $(UPMIXER_SKY130:%=build/gds/upmixer-sky130/%.gds)
+GDS := $(SKY130_CELLS:%=build/gds/%.gds) $(SG13G2_CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
 # the spirals, whose rings are their substrate ties: the ring check knows MOS and resistor groups,
 # the spiral check reads each spiral against the record written beside its GDS
 SPIRAL_GDS := $(filter build/gds/spiral_%,$(GDS))
-RING_GDS   := $(filter-out $(SPIRAL_GDS),$(GDS))
+# the MIMs, which need no ring
+CAP_GDS    := $(filter build/gds/cap_%,$(GDS))
+RING_GDS   := $(filter-out $(SPIRAL_GDS) $(CAP_GDS),$(GDS))
 # SG13G2's inductor2 cells: the model under the kit's device name and the cell's own extracted
 # netlist, which signoff judges in place of Magic's (it cannot extract an inductor2)
 INDUCTOR2 := build/inductor2/inductor2.spice build/inductor2/spiral_2n_sg13g2.extracted.spice
@@ -48,9 +53,13 @@ build/gds/mirror_%.gds: tests/cases/mirror_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.mirror $< --out $@
 build/gds/res_%.gds: tests/cases/res_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.resistors $< --out $@
+build/gds/cap_%.gds: tests/cases/cap_%/params.toml $(SRC)
+	$(PY) -m sibrf.primitives.mim $< --out $@
 # each spiral's record (build/gds/CELL.spiral.toml) is written with its GDS
 build/gds/spiral_%.gds: tests/cases/spiral_%/params.toml $(SRC)
 	$(PY) -m sibrf.primitives.spiral $< --out $@
+build/gds/upmixer-sky130/%.gds: designs/upmixer/sky130/sizes.spice $(SRC)
+	$(PY) -m sibrf.blocks.upmixer --kit sky130 --cell $* --out $@
 build/inductor2/inductor2.spice: build/gds/spiral_2n_sg13g2.gds
 	$(PY) -m sibrf.spiral_model --record build/gds/spiral_2n_sg13g2.spiral.toml --name inductor2 --out $@
 build/inductor2/spiral_2n_sg13g2.extracted.spice: build/gds/spiral_2n_sg13g2.gds
@@ -65,8 +74,11 @@ spirals: gds
 	@for g in $(SPIRAL_GDS); do $(PY) -m sibrf.checks.spiral $$g --model $${g%.gds}.spiral.toml || exit 1; done
 
 # pictures for the docs (committed; made by sibrf.view from the built GDS)
-views: $(patsubst %,doc/%.png,$(filter-out %_min,$(SKY130_CELLS) $(SG13G2_CELLS)))
+views: $(patsubst %,doc/%.png,$(filter-out %_min,$(SKY130_CELLS) $(SG13G2_CELLS))) \
+       $(UPMIXER_SKY130:%=doc/upmixer-sky130-%.png)
 doc/%.png: build/gds/%.gds
+	$(PY) -m sibrf.view $< $@
+doc/upmixer-sky130-%.png: build/gds/upmixer-sky130/%.gds
 	$(PY) -m sibrf.view $< $@
 
 # up-mixer sizing of both kits, committed with its generators: gm/Id tables (ngspice DC sweeps at
@@ -88,8 +100,14 @@ SCHEM_SIZES  := $(SCHEM_DIR)/sizes.spice
 SCHEM_SPIRAL := $(SCHEM_DIR)/spiral.toml
 SCHEM_PORTS_upmixer_core := BBIP BBIN BBQP BBQN LOIP LOIN LOQP LOQN RFP RFN LP LN IBIAS VDD VSS
 SCHEM_PORTS_upmixer      := BBIP BBIN BBQP BBQN LOIP LOIN LOQP LOQN RFP RFN IBIAS VDD VSS
+SCHEM_PORTS_vi_converter := BBP BBN S1 S2 VBP VDD VSS
+SCHEM_PORTS_load         := RFP RFN LP LN VSS
+# the cells that hold the core also carry its subcircuit line
+SCHEM_CORE_upmixer_core := 1
+SCHEM_CORE_upmixer      := 1
 .PHONY: schematics
-schematics: $(SCHEM_OUT)/upmixer_core.spice $(SCHEM_OUT)/upmixer.spice
+schematics: $(SCHEM_OUT)/upmixer_core.spice $(SCHEM_OUT)/upmixer.spice $(SCHEM_OUT)/vi_converter.spice \
+            $(SCHEM_OUT)/load.spice
 # --pipe keeps stderr open. Off a terminal xschem closes it, and the message of a missing size is lost.
 $(SCHEM_OUT)/%.spice: $(SCHEM_DIR)/%.sch $(wildcard $(SCHEM_DIR)/*.sch $(SCHEM_DIR)/*.sym) $(SCHEM_DIR)/xschemrc \
 		designs/upmixer/sizes.tcl $(SCHEM_SIZES) $(SCHEM_SPIRAL)
@@ -98,7 +116,7 @@ $(SCHEM_OUT)/%.spice: $(SCHEM_DIR)/%.sch $(wildcard $(SCHEM_DIR)/*.sch $(SCHEM_D
 	  xschem -n -s -q -x --pipe --rcfile $(SCHEM_DIR)/xschemrc -o $(abspath $(@D)) -N $(@F).new $< </dev/null
 	@if grep -n tcleval $@.new; then echo "$@: unevaluated tcleval"; exit 1; fi
 	@if grep -n '?' $@.new | grep -v '^[0-9]*:\*'; then echo "$@: '?' in the netlist"; exit 1; fi
-	@for line in '.subckt $* $(SCHEM_PORTS_$*)' '.subckt upmixer_core $(SCHEM_PORTS_upmixer_core)'; do \
+	@for line in '.subckt $* $(SCHEM_PORTS_$*)' $(if $(SCHEM_CORE_$*),'.subckt upmixer_core $(SCHEM_PORTS_upmixer_core)'); do \
 	  grep -qxF "$$line" $@.new || { echo "$@: no '$$line'"; exit 1; }; \
 	done
 	mv $@.new $@
@@ -108,16 +126,23 @@ $(SCHEM_OUT)/%.spice: $(SCHEM_DIR)/%.sch $(wildcard $(SCHEM_DIR)/*.sch $(SCHEM_D
 BENCH_SRC  := benches/sky130
 BENCH_OUT  := build/benches/sky130
 BENCH_HOME := build/benches/home
+# the cell that each body's xdut must instantiate
+BENCH_CELL_conv   := upmixer_core
+BENCH_CELL_ac     := upmixer_core
+BENCH_CELL_vi     := vi_converter
+BENCH_CELL_vistep := vi_converter
 .PHONY: benches
-benches: $(BENCH_OUT)/conv_body.spice $(BENCH_OUT)/ac_body.spice
+benches: $(BENCH_OUT)/conv_body.spice $(BENCH_OUT)/ac_body.spice $(BENCH_OUT)/vi_body.spice \
+         $(BENCH_OUT)/vistep_body.spice
 $(BENCH_OUT)/%_body.spice: $(BENCH_SRC)/%.sch $(wildcard $(SCHEM_DIR)/*.sym) $(SCHEM_DIR)/xschemrc \
 		designs/upmixer/sizes.tcl $(SCHEM_SIZES) $(SCHEM_SPIRAL)
+	@test -n '$(BENCH_CELL_$*)' || { echo "$@: no BENCH_CELL_$* in the Makefile"; exit 1; }
 	rm -rf $(BENCH_HOME)/$* && mkdir -p $(BENCH_HOME)/$* $(@D)
 	HOME=$(abspath $(BENCH_HOME)/$*) SIBRF_SIZES=$(abspath $(SCHEM_SIZES)) SIBRF_SPIRAL=$(abspath $(SCHEM_SPIRAL)) \
 	  xschem -n -s -q -x --pipe --rcfile $(SCHEM_DIR)/xschemrc --tcl 'set top_is_subckt 0' \
 	  -o $(abspath $(@D)) -N $*.full $< </dev/null
 	sed '/^\.subckt /,/^\.ends/d' $(@D)/$*.full > $@.new
-	@grep -q '^xdut .* upmixer_core$$' $@.new || { echo "$@: no xdut of upmixer_core"; exit 1; }
+	@grep -q '^xdut .* $(BENCH_CELL_$*)$$' $@.new || { echo "$@: no xdut of $(BENCH_CELL_$*)"; exit 1; }
 	@if grep -n '^\.subckt' $@.new; then echo "$@: a subcircuit left"; exit 1; fi
 	mv $@.new $@
 

@@ -162,8 +162,18 @@ class Nets:
             l2n.connect(r)
         l2n.connect(self.contact, conducting[metal])
         for (lo, hi), spec in kit.CUTS.items():
-            l2n.connect(conducting[lo], conducting[spec[0]])
-            l2n.connect(conducting[spec[0]], conducting[hi])
+            cut = conducting[spec[0]]
+            below = cut
+            # a cut on a capacitor's top plate does not touch the metal under the plate
+            if spec[0] in kit.PLATE_CUTS:
+                li = work.layer()
+                wtop.shapes(li).insert(region(kit, layout, top, spec[0])
+                                       - region(kit, layout, top, kit.PLATE_CUTS[spec[0]]))
+                below = l2n.make_layer(li, spec[0] + ".landed")
+                l2n.connect(below)
+                l2n.connect(below, cut)
+            l2n.connect(conducting[lo], below)
+            l2n.connect(cut, conducting[hi])
         for role in kit.STACK:
             label = role + ".label"
             if label not in kit.LAYERS:

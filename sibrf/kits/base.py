@@ -56,12 +56,14 @@ class Kit:
     MOS_KINDS: dict = {}    # transistor kind -> SPICE model
     TAP_KINDS: tuple = ("ptap", "ntap")
     NMOS = ""               # kind of the kit's core nMOS, for mos()
+    PMOS = ""               # and its pMOS, where the kit draws one
     TAP_METALS: tuple = ()  # metals a tap strip carries, lowest first, which a ring joins at its corners
     # Metal stack, lowest first, and the cut between each pair: (lower, upper) -> (cut role, size
     # rule, spacing rule, spacing rule of arrays over ARRAY_FREE by ARRAY_FREE cuts or None,
     # enclosure rule below or None, enclosure rule above)
     STACK: list = []
     CUTS: dict = {}
+    PLATE_CUTS: dict = {}   # cut role -> capacitor layer role: over it the cut lands on a top plate
     ARRAY_FREE = 3
 
     def __init__(self, layout: "db.Layout | None" = None):
@@ -145,6 +147,18 @@ class Kit:
         """Draw what makes the diffusion inside `box` n+ (nMOS source and drain)."""
         raise NotImplementedError
 
+    def implant(self, cell, box: "db.Box", kind: str) -> None:
+        """Draw the source and drain implant of transistor `kind` over the diffusion in `box`."""
+        if kind != self.NMOS:
+            raise KitError(f"kit {self.NAME} draws no implant for {kind!r}")
+        self.n_implant(cell, box)
+
+    def body_tap(self, kind: str) -> str:
+        """The tap kind ('ptap' or 'ntap') that ties the body of transistor `kind`."""
+        if kind != self.NMOS:
+            raise KitError(f"kit {self.NAME} has no body tap for {kind!r}")
+        return "ptap"
+
     def spice_mos(self, name: str, d: str, g: str, s: str, b: str, kind: str, w: int, l: int,
                   nf: int) -> str:  # pragma: no cover - abstract
         """One SPICE instance line of the kit's transistor model, total width w and length l in nm."""
@@ -223,3 +237,19 @@ class Kit:
     def res_mismatch(self, kind: str, w: int, l: int) -> float:  # pragma: no cover - abstract
         """Hand sigma of (R - mean) / mean of one resistor from the model's mismatch, a fraction."""
         raise KitError(f"kit {self.NAME} draws no resistor")
+
+    # ---- MIM capacitors: a capm box of w x l nm over a metal bottom plate
+    def mim(self, w: int, l: int) -> Device:  # pragma: no cover - abstract
+        """One MIM: the capacitor box x 0..w, y 0..l (the W and L that extraction reads). Terminals
+        'top' and 'bottom', each [(metal role, Box)]. Params: model, w, l, keep (least distance from
+        the box to other metal of the bottom plate's layer) and gap (least distance to another MIM's box)."""
+        raise KitError(f"kit {self.NAME} draws no MIM")
+
+    def spice_mim(self, name: str, top: str, bottom: str, w: int,
+                  l: int) -> str:  # pragma: no cover - abstract
+        """One SPICE instance line of the MIM as a schematic writes it for LVS, top plate first."""
+        raise KitError(f"kit {self.NAME} draws no MIM")
+
+    def mim_farad(self, w: int, l: int, corner: str = "typical") -> float:  # pragma: no cover - abstract
+        """Hand value of one MIM in F from the model card, at a capacitor corner of the kit."""
+        raise KitError(f"kit {self.NAME} draws no MIM")

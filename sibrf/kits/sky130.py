@@ -3,17 +3,19 @@
 The kit's KLayout PCell library does not load here, so every device is drawn from the rules below.
 Each rule is a number in nm (or nm^2 for areas) with the name that the SkyWater SKY130 periphery
 design rules give it ("SKY130 PDK documentation, Periphery Rules"). Where a rule has a one-direction
-variant (licon.5c, licon.8a, li.5, m1.5, via.5a, via2.5), the drawing meets the larger value in
+variant (licon.5c, licon.8a, li.5, m1.5, via.5a, via2.5, via3.5), the drawing meets the larger value in
 the direction named in the comment.
 """
 
 from __future__ import annotations
 
+from .._db import db
 from .base import Device, Kit, KitError, fit_cuts, require
 
 # GDS layer/datatype by role (SKY130 PDK documentation, "GDS Layers Information").
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -33,6 +35,8 @@ LAYERS = {
     "met3": (70, 20),
     "met3.pin": (70, 16),
     "met3.label": (70, 5),
+    "via3": (70, 44),
+    "capm": (89, 44),
     "met4": (71, 20),
     "met4.pin": (71, 16),
     "met4.label": (71, 5),
@@ -101,6 +105,12 @@ RULES = {
     "m3_s": (300, "m3.2: min spacing of met3"),
     "m3_via2_enc": (65, "m3.4: min enclosure of via2 by met3"),
     "m3_area": (240000, "m3.6: min area of met3, nm^2"),
+    "m3_wide_s": (400, "m3.3cd: min spacing of met3 wider than 3 um to met3"),
+    "via3": (200, "via3.1: via3 size"),
+    "via3_s": (200, "via3.2: min spacing of via3"),
+    "m3_via3_enc": (60, "via3.4: min enclosure of via3 by met3"),
+    "m3_via3_enc1": (90, "via3.5: enclosure of via3 by met3 on two adjacent sides"),
+    "m4_via3_enc": (65, "m4.3: min enclosure of via3 by met4"),
     "m4_w": (300, "m4.1: min width of met4"),
     "m4_s": (300, "m4.2: min spacing of met4"),
     "m4_area": (240000, "m4.4a: min area of met4, nm^2"),
@@ -108,6 +118,15 @@ RULES = {
     "via4": (800, "via4.1: via4 size"),
     "via4_s": (800, "via4.2: min spacing of via4"),
     "m4_via4_enc": (190, "via4.4: min enclosure of via4 by met4"),
+    # MIM capacitor: capm over a met3 bottom plate, the top plate through via3 to met4
+    "capm_w": (1000, "capm.1: min width of capm"),
+    "capm_s": (840, "capm.2a: min spacing of capm"),
+    "capm_bottom_s": (1200, "capm.2b: min spacing of MIM bottom plates, and of one to other met3"),
+    "m3_capm_enc": (140, "capm.3: min enclosure of capm by met3"),
+    "capm_via3_enc": (140, "capm.4: min enclosure of via3 by capm"),
+    "capm_via3_s": (140, "capm.5: min spacing of capm to via3"),
+    "capm_via2_s": (140, "capm.8: min spacing of capm to via2"),
+    "capm_m3_s": (1340, "capm.11: min spacing of capm to other met3 as Magic checks it (capm.2b + capm.3)"),
     "m5_w": (1600, "m5.1: min width of met5"),
     "m5_s": (1600, "m5.2: min spacing of met5"),
     "m5_via4_enc": (310, "m5.3: min enclosure of via4 by met5"),
@@ -120,6 +139,15 @@ RULES = {
     "nwell_w": (840, "nwell.1: min width of nwell"),
     "ptap_nwell_s": (130, "difftap.11: min spacing of p+ tap to nwell"),
     "sdm_opposite_s": (130, "n/psd.7: min spacing of nsdm or psdm to diff or tap of the opposite implant"),
+    "ndiff_nwell_s": (340, "difftap.9: min spacing of n+ diff to nwell"),
+    "pdiff_nwell_enc": (180, "difftap.8: min enclosure of p+ diff by nwell"),
+    "nwell_s": (1270, "nwell.2a: min spacing of nwell to nwell"),
+    # deep n-well
+    "dnwell_w": (3000, "dnwell.2: min width of deep nwell"),
+    "dnwell_s": (6300, "dnwell.3: min spacing of deep nwell to deep nwell"),
+    "dnwell_nwell_s": (4500, "nwell.7: min spacing of deep nwell to nwell outside it"),
+    "nwell_dnwell_out": (400, "nwell.5a: nwell over the deep nwell's edge, outside it"),
+    "nwell_dnwell_in": (1030, "nwell.5a / nwell.6: nwell over the deep nwell's edge, inside it (the hole's enclosure by deep nwell)"),
     # resistors
     "res_w_0p35": (350, "rpm.1b: min and max width of prec_resistor xhrpoly_0p35"),
     "res_w_0p69": (690, "rpm.1c: min and max width of prec_resistor xhrpoly_0p69"),
@@ -149,14 +177,18 @@ RULES = {
 }
 
 # Metal stack from li upwards and its cuts (Kit.CUTS), with the larger one-direction enclosures.
-STACK = ["li", "met1", "met2", "met3"]
+STACK = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {
     ("li", "met1"): ("mcon", "mcon", "mcon_s", None, None, "m1_mcon_enc1"),
     ("met1", "met2"): ("via", "via", "via_s", None, "m1_via_enc1", "m2_via_enc1"),
     ("met2", "met3"): ("via2", "via2", "via2_s", None, "m2_via2_enc1", "m3_via2_enc"),
+    ("met3", "met4"): ("via3", "via3", "via3_s", None, "m3_via3_enc1", "m4_via3_enc"),
 }
 
-MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8"}
+MOS_KINDS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+# the implant of each kind's source and drain, and the tap kind of its body
+MOS_IMPLANT = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
+MOS_BODY_TAP = {"nfet_01v8": "ptap", "pfet_01v8": "ntap"}
 RES_KINDS = {"res_high_po": "sky130_fd_pr__res_high_po_{w}"}
 
 # sky130_fd_pr__res_high_po of the SKY130 continuous model library, which signoff simulates (the
@@ -175,6 +207,13 @@ RES_POLYCD = {"tt": 0.0, "sf": 0.0, "fs": 0.0, "ss": 5.5, "ff": -5.5}  # nm, sw_
 RES_PROCESS = {"typical": "tt", "high": "ss", "low": "ff"}  # the process each res corner comes with
 RES_MISMATCH = (2.060e-2, 6.300e-2)  # sw_mm_sky130_fd_pr__res_high_po, sw_mm_..._res_generic_po_head
 
+# sky130_fd_pr__cap_mim_m3_1 of the SKY130 continuous model library, which signoff simulates:
+# C = sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw), w and l the capm box in um. The dw acts
+# as a perimeter term of sw_cap_mim_ca dw / 2 per um of edge (0.15 fF/um at tt).
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_AREA = {"typical": 2.00e-15, "high": 2.23e-15, "low": 1.78e-15}  # F/um^2, sw_cap_mim_ca
+MIM_DW = {"typical": 150, "high": 245, "low": 55}                   # nm, sw_cap_mim_dw
+
 
 class Sky130(Kit):
     NAME = "sky130"
@@ -184,6 +223,7 @@ class Sky130(Kit):
     MOS_KINDS = MOS_KINDS
     RES_KINDS = RES_KINDS
     NMOS = "nfet_01v8"
+    PMOS = "pfet_01v8"
     TAP_METALS = ("li", "met1")
     # tap kind -> (roles ANDed, roles taken away): what the ring check reads as each kind of ring
     RING_TAPS = {"ptap": (("tap", "psdm"), ("nwell",)), "ntap": (("tap", "nsdm", "nwell"), ())}
@@ -191,6 +231,7 @@ class Sky130(Kit):
     RING_GAP = (("sdm_enc", "sdm_opposite_s"),)  # sums that part a ptap ring from an ntap ring
     STACK = STACK
     CUTS = CUTS
+    PLATE_CUTS = {"via3": "capm"}
 
     # gap kept between a diff licon column and the gate (>= licon.11)
     SG = 75
@@ -204,8 +245,39 @@ class Sky130(Kit):
     # ------------------------------------------------------------------ implants and netlist
     def n_implant(self, cell, box) -> None:
         """nsdm over the box, grown by its enclosure of diff."""
+        self.implant(cell, box, self.NMOS)
+
+    def implant(self, cell, box, kind: str) -> None:
+        """The source and drain implant of transistor `kind` over the box, grown by its enclosure of diff."""
         e = self.r("sdm_enc")
-        self.box(cell, "nsdm", box.left - e, box.bottom - e, box.right + e, box.top + e)
+        self.box(cell, MOS_IMPLANT[kind], box.left - e, box.bottom - e, box.right + e, box.top + e)
+
+    def body_tap(self, kind: str) -> str:
+        """The tap kind that ties the body of transistor `kind`."""
+        self.model(kind)
+        return MOS_BODY_TAP[kind]
+
+    def deep_nwell(self, cell, holes, ring_gap: int = 300) -> "db.Box":
+        """Deep n-well under the p-well boxes `holes`, each an isolated p-well: nwell over the deep
+        n-well's edge (0.4 um out, 1.03 um in) and between the holes. Returns the box inside which an
+        ntap ring on the nwell must lie (`ring_gap` outside the holes' hull), so the caller draws it."""
+        hull = db.Box()
+        for h in holes:
+            hull += h
+        edge = self.r("nwell_dnwell_in")
+        dnw = hull.enlarged(edge, edge)
+        require(min(dnw.width(), dnw.height()) >= self.r("dnwell_w"), "dnwell.2",
+                f"deep n-well {dnw.width()} x {dnw.height()} nm is under {self.r('dnwell_w')} nm")
+        for a in holes:
+            for b in holes:
+                if a != b and a.overlaps(b.enlarged(self.r("nwell_w"), self.r("nwell_w"))):
+                    raise KitError(f"p-wells {a} and {b} leave less than {self.r('nwell_w')} nm of nwell "
+                                   f"between them (rule nwell.1)")
+        self.box(cell, "dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+        out = self.r("nwell_dnwell_out")
+        well = db.Region(dnw.enlarged(out, out)) - db.Region([db.Polygon(h) for h in holes])
+        cell.shapes(self.layer("nwell")).insert(well)
+        return hull.enlarged(ring_gap, ring_gap)
 
     def spice_mos(self, name: str, d: str, g: str, s: str, b: str, kind: str, w: int, l: int,
                   nf: int) -> str:
@@ -233,7 +305,7 @@ class Sky130(Kit):
         wd = 2 * e1 + lic + nf * pitch
         diff = self.box(cell, "diff", 0, 0, wd, w)
         e = r("sdm_enc")
-        self.box(cell, "nsdm", -e, -e, wd + e, w + e)
+        self.box(cell, MOS_IMPLANT[kind], -e, -e, wd + e, w + e)
         # contact columns
         ys = fit_cuts(w, lic, r("licon_s"), r("licon_diff_enc"), self.GRID)
         require(len(ys) > 0, "licon.5a", f"finger width {w} nm holds no diff licon")
@@ -445,3 +517,51 @@ class Sky130(Kit):
         head, body = self._res_parts(kind, w, l, "typical", 27.0, None)
         wu, lu = w / 1000, l / 1000
         return ((body * body_mm) ** 2 / (wu * lu) + (head * head_mm) ** 2 / wu) ** 0.5 / (head + body)
+
+    # ------------------------------------------------------------------ MIM capacitor
+    def check_mim(self, w: int, l: int) -> None:
+        self.check_sizes(((w, "capm_w", "MIM width w"), (l, "capm_w", "MIM length l")))
+
+    def spice_mim(self, name: str, top: str, bottom: str, w: int, l: int) -> str:
+        """The line xschem writes for the kit's symbol, top plate first, W and L in um."""
+        self.check_mim(w, l)
+        size = {k: f"{v / 1000:.3f}".rstrip("0").rstrip(".") for k, v in (("W", w), ("L", l))}
+        return f"X{name} {top} {bottom} {MIM_MODEL} W={size['W']} L={size['L']} MF=1 m=1"
+
+    def mim(self, w: int, l: int) -> Device:
+        """A MIM capacitor: capm over x 0..w, y 0..l, which Magic extracts as W and L. The met3 under
+        it, grown by capm.3, is the bottom plate (terminal 'bottom'); a via3 array over the capm
+        joins the top plate to met4 over the same box (terminal 'top').
+
+        params['keep'] is the least distance from the capm to met3 that is not its own plate and
+        params['gap'] the least to another MIM's capm. A via2 on met3 joined to the plate keeps
+        capm.8 from the capm."""
+        self.check_mim(w, l)
+        key = ("mim", w, l)
+        if key in self._cache:
+            return self._cache[key]
+        r, g = self.r, self.GRID
+        cell = self.new_cell(f"sibrf_mim_w{w}_l{l}")
+        self.box(cell, "capm", 0, 0, w, l)
+        e = r("m3_capm_enc")
+        bottom = self.box(cell, "met3", -e, -e, w + e, l + e)
+        xs = fit_cuts(w, r("via3"), r("via3_s"), r("capm_via3_enc"), g)
+        ys = fit_cuts(l, r("via3"), r("via3_s"), r("capm_via3_enc"), g)
+        for x in xs:
+            for y in ys:
+                self.box(cell, "via3", x, y, x + r("via3"), y + r("via3"))
+        top = self.box(cell, "met4", 0, 0, w, l)
+        dev = Device(cell, {"top": [("met4", top)], "bottom": [("met3", bottom)]},
+                     {"model": MIM_MODEL, "w": w, "l": l, "keep": r("capm_m3_s"),
+                      "gap": max(r("capm_s"), 2 * e + r("capm_bottom_s"))})
+        self._cache[key] = dev
+        return dev
+
+    def mim_farad(self, w: int, l: int, corner: str = "typical") -> float:
+        """Hand value of one MIM in F at a capacitor corner ('typical', 'high', 'low'), from the
+        model card's area capacitance and its dw."""
+        self.check_mim(w, l)
+        if corner not in MIM_AREA:
+            raise KitError(f"kit {self.NAME} has no capacitor corner {corner!r}; known: {list(MIM_AREA)}")
+        dw = MIM_DW[corner]
+        return MIM_AREA[corner] * (w + dw) * (l + dw) / 1e6

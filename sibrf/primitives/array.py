@@ -31,6 +31,7 @@ STRAP_TO_RING = 400
 BUS_TO_RING = 400
 RING_W = 410
 RINGS = (("ptap", "VSS"),)
+JOIN_PAD = 320        # met1 under the via where a bus meets its ring
 
 
 def unit_widths(rows: list[str], wf: dict) -> list[list[int]]:
@@ -50,7 +51,8 @@ def unit_widths(rows: list[str], wf: dict) -> list[list[int]]:
 
 def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
          gate_buses: list, sd_buses: list, ports: list, rings=RINGS, group: str = "array",
-         groups: list | None = None, dummy_nf: int | None = 1) -> "db.Cell":
+         groups: list | None = None, dummy_nf: int | None = 1, kind: str | None = None,
+         buses_out: dict | None = None) -> "db.Cell":
     """Draw the unit array of `pattern` into kit.layout and return its top cell.
 
     `nets` maps each letter to its (drain, gate, source) nets and `wf` to its finger width. With two
@@ -63,11 +65,19 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     When `groups` is a list, the array's ring group (named `group`) is appended to it. A dummy is
     `dummy_nf` fingers of its neighbour's finger width and the array's length (None: a whole unit
     of nf fingers).
+
+    `kind` is the transistor kind (default the kit's nMOS). The inner ring is the body's tap on the
+    body net: it ties the dummies and the bodies, and an S/D bus of the same net (a source on the
+    body) is joined to it at both ends. A pMOS array sits in an nwell that fills its ntap ring.
+    `buses_out`, when a dict, receives every met2 bus and met3 strap as net -> [(role, Box)].
     """
+    kind = kind or kit.NMOS
     rings = [tuple(r) for r in rings]
-    if not rings or rings[0] != ("ptap", "VSS"):
-        raise place.PatternError(f"{name}: rings {rings}: the inner ring of an array is ('ptap', 'VSS'), "
-                                 "which ties the dummies and the bodies")
+    body_tap = kit.body_tap(kind)
+    if not rings or rings[0][0] != body_tap:
+        raise place.PatternError(f"{name}: rings {rings}: the inner ring of an array of {kind} is a {body_tap} "
+                                 "ring on the body net, which ties the dummies and the bodies")
+    body = rings[0][1]
     rows = place.parse(pattern)
     if len(rows) > 2:
         raise place.PatternError(f"pattern {pattern!r}: an array is drawn in one or two rows")
@@ -85,7 +95,7 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     if dummy_nf is not None and (not isinstance(dummy_nf, int) or isinstance(dummy_nf, bool) or dummy_nf < 1):
         raise place.PatternError(f"{name}: dummy_nf = {dummy_nf!r}; give a whole number of at least 1, or None")
     dnf = nf if dummy_nf is None else dummy_nf
-    devs = [[kit.mos(kit.NMOS, w, l, dnf if ch == place.DUMMY else nf) for w, ch in zip(wr, row)]
+    devs = [[kit.mos(kind, w, l, dnf if ch == place.DUMMY else nf) for w, ch in zip(wr, row)]
             for wr, row in zip(widths, rows)]
     wd = max(d.params["width"] for r, row in zip(devs, rows) for d, ch in zip(r, row) if ch != place.DUMMY)
     ncol = len(rows[0])
@@ -157,7 +167,7 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
         upper = r == 1
         # one implant over the whole row, so the units' own implants leave no gap between them
         y0, y1 = (mirror_y(max(widths[r])), mirror_y(0)) if upper else (0, max(widths[r]))
-        kit.n_implant(top, db.Box(0, y0, xa, y1))
+        kit.implant(top, db.Box(0, y0, xa, y1), kind)
         for c, ch in enumerate(row):
             dev = devs[r][c]
             x = col_x[c]
@@ -214,12 +224,26 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
                 kit.box(top, "via2", xc - v2 // 2, yb - v2 // 2, xc + v2 // 2, yb + v2 // 2)
             if k == 0:
                 pins[n] = ("met3", st)
-    # rings around everything, the p+ ring on VSS innermost
+    # rings around everything, the body's ring innermost
     inner = db.Box(bus_x0 - STRAP_TO_RING, ring_y0, bus_x1 + STRAP_TO_RING, ring_y1)
     strips = ring.nest(kit, top, inner, [k for k, _ in rings], RING_W)
-    for (kind, net), m1 in zip(rings, strips):
+    if body_tap == "ntap":
+        kit.box(top, "nwell", inner.left, inner.bottom, inner.right, inner.top)
+    for i, ((tap, net), m1) in enumerate(zip(rings, strips)):
+        if net in pins and not (i == 0 and any(net in order for order in sd_buses)):
+            raise place.PatternError(f"{name}: the {tap} ring's net {net} is also a bus of the array")
         if net in pins:
-            raise place.PatternError(f"{name}: the {kind} ring's net {net} is also a bus of the array")
+            # a source on the body: its buses reach into the ring's side strips
+            left, right = m1[2], m1[3]
+            for b0, b1 in buses[net][:len(sd_buses)]:
+                if (b0, b1) in [gate_bus.get(net)]:
+                    continue
+                kit.box(top, "met2", left.center().x - JOIN_PAD // 2, b0, right.center().x + JOIN_PAD // 2, b1)
+                for strip in (left, right):
+                    xc, yc = strip.center().x, (b0 + b1) // 2
+                    kit.box(top, "met1", xc - JOIN_PAD // 2, yc - JOIN_PAD // 2, xc + JOIN_PAD // 2, yc + JOIN_PAD // 2)
+                    kit.box(top, "via", xc - vs1 // 2, yc - vs1 // 2, xc + vs1 // 2, yc + vs1 // 2)
+            continue
         pins[net] = ("met1", m1[0])
     if groups is not None:
         gates = sum(dnf if ch == place.DUMMY else nf for row in rows for ch in row)
@@ -227,15 +251,21 @@ def draw(kit, name: str, pattern: str, nets: dict, wf: dict, l: int, nf: int,
     for n in ports:
         role, b = pins[n]
         kit.label(top, role, n, b)
+    if buses_out is not None:
+        for n, spans in buses.items():
+            x0, x1 = (bus_x0, bus_x1) if n in strap_x or n not in gate_bus else (-STRAP_S, xa + STRAP_S)
+            buses_out[n] = [("met2", db.Box(x0, b0, x1, b1)) for b0, b1 in spans]
+            buses_out[n] += [("met3", db.Box(a, min(b0 for b0, _ in spans), b, max(b1 for _, b1 in spans)))
+                             for a, b in strap_x.get(n, [])]
     return top
 
 
-def spice(kit, name: str, ports: list, units: list) -> str:
+def spice(kit, name: str, ports: list, units: list, body: str = "VSS", kind: str | None = None) -> str:
     """A subcircuit of one instance line per unit, from (instance name, drain, gate, source, finger
-    width) tuples; every body on VSS. The dummies, shorted to VSS, are left out."""
+    width) tuples; every body on `body`. The dummies, shorted to the body, are left out."""
     lines = [f".subckt {name} {' '.join(ports)}"]
     for inst, d, g, s, wf, l, nf in units:
-        lines.append(kit.spice_mos(inst, d, g, s, "VSS", kit.NMOS, wf * nf, l, nf))
+        lines.append(kit.spice_mos(inst, d, g, s, body, kind or kit.NMOS, wf * nf, l, nf))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
