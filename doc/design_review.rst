@@ -5,11 +5,11 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 to Q19 from the spirals (doc/spiral.md), Q20 from the finger study (doc/upmixer-sizing.md, "Fingers"). M6, M7 and Y1 to Y5 are the plan's own review rows (sibrf: design review of the architecture) that the finger study answers. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 to Q19 from the spirals (doc/spiral.md), Q20 from the finger study (doc/upmixer-sizing.md, "Fingers"), Q21 to Q24 from the first cells of the layout (doc/upmixer-sky130.md, "Layout of the converter and the load"). M6, M7 and Y1 to Y5 are the plan's own review rows (sibrf: design review of the architecture) that the finger study answers. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
-benches and its configuration (doc/upmixer-sky130.md) but no layout, so a row whose cover needs the
-extracted core is not fixed yet.
+benches, its configuration and the layout of the converter and the load (doc/upmixer-sky130.md),
+but no core, so a row whose cover needs the extracted core is not fixed yet.
 
 Severity A means that a signed-off figure or a gate would be wrong, or that CI would fail. B means
 that a figure would be misread by a stated margin, and C marks a cost or a lesser figure.
@@ -210,8 +210,12 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - B
      - The rows hd3 and hd3_264 are judged by the runs; the HD3 mechanism (-47 dBc with the LO
        held still on SKY130) is to be found on the schematic.
-     - The sizing's conv and conv264 runs at three corners (doc/upmixer-sizing.md).
-     - open
+     - The sizing's conv and conv264 runs at three corners (doc/upmixer-sizing.md). The converter's
+       own bench on the schematic reads 9.5 to 15.4 dB under the block, and ideal tails with M7's
+       drain capacitance at S read the block's HD3 within 0.4 dB at tt, so the quads switching with
+       that capacitance on their common source set it (doc/upmixer-sky130.md, "Where the block's
+       HD3 comes from"). Extracted, the converter's own HD3 comes close to the block's (Q21).
+     - mechanism found on the schematic at tt; the hand model still has no capacitance at S
    * - W1
      - CI misses its time. SG13G2's converter needs weak-inversion devices at 1.08 V, and at the
        model's 10 um fingers they give 775 to 1105 instances; one conv run of the expanded view
@@ -510,8 +514,10 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        groups spend half of each row's margin together: switches in six fingers of 4.84 um, M1 and
        M2 in two of 15.625 um. With every gate's resistance the chosen view reads hd3_264 -33.76 dBc
        and gain_264 -1.78 dB. SG13G2's gates extract at 11 to 21 ohm a finger and were not studied.
-     - doc/upmixer-sizing.md, "The gates"; tests/test_fingers.py; the extracted core's runs
-     - fixed on the expected view; to be confirmed on the extracted core
+     - doc/upmixer-sizing.md, "The gates"; tests/test_fingers.py; the converter's own bench on
+       the extracted cell (input gates 908 ohm a finger, 0.6 dB of its HD3, Q21); the extracted
+       core's runs
+     - fixed on the expected view and in the extracted converter; to be confirmed on the extracted core
    * - M6
      - The SKY130 core at fingers of at most 6.25 um (all but the switches) holds N = 716 against
        212, and one conv run took 181.9 s against 36.5 s side by side, against T <= 45 s.
@@ -579,6 +585,53 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        fingers of W/nf on the 10 nm finger step, and the expander counts N from sizes.spice.
      - the sweep tables; tests/test_upmixer_sizing.py (sizes.spice equal to the generator)
      - fixed
+   * - Q21
+     - On the extracted converter HD3 rises from -54.0 to -42.1 dBc at tt (88 MHz) and to -36.9 dBc
+       at ss_hot and 1.8 V, 0.9 dB inside its -36 dBc row. With the tail restored as the core will
+       restore it, the tt run reads -31.6 dBc, near the block's own -40 dBc. The cost comes from the
+       extracted resistance on node A and VSS (both of M3's terminals): shorting it reads -51.1 dBc.
+       The gates' resistance costs 0.6 dB, the wiring's capacitance nothing.
+     - B
+     - None in this layout. Shorter fingers gain 4 to 5 dB (mirrors 2 x 9.91 um: -46.7 dBc; and
+       input 5 x 6.25 um: -47.3 dBc), and the sizing's finger study weighed the mirror's ratio, not
+       M3's gm in the loop. The fingers are to be chosen again against the block's hd3 rows on the
+       extracted core, beside a run at the shortest finger (plan section 5.4).
+     - rows vi_hd3 and vi_hd3_264 (upmixer-sky130); doc/upmixer-sky130.md, "On the extracted
+       converter" (doc/probes/family_r.py); the extracted core's hd3 and hd3_264
+     - open until the extracted core
+   * - Q22
+     - The converter's own bench biases VBP from MPB drawn in the bench, not extracted, while MP1
+       and MP2 extract with the lumped source resistance of their 30.77 um fingers. The tail reads
+       17 to 23 % low, and gm at ss_hot meets its row by 0.03 dB.
+     - C
+     - None in the cell bench. In the core MPB is laid out like MP1 at the same current per finger,
+       so their ratio holds there. A PMOS array of shorter fingers must carry n-tap strips inside
+       its ring (LU.3 failed at 4 fingers of 15.385 um).
+     - row vi_gm_88 (upmixer-sky130); the extracted core's supply_current and gain rows
+     - open until the extracted core
+   * - Q23
+     - Wiring adds 161 fF to the 951 fF of devices at X, so the loop's pole falls 15 % (1118 MHz at
+       ss_hot by hand), gm falls 0.52 dB from 88 to 264 MHz, and the loop settles to 0.1 % in
+       1.95 ns at ss_hot. By hand the conv264 bench's start-up residue after the 1 ns guard reaches
+       about -55 dBc per bin at ss_hot, the plan's floor.
+     - B
+     - The P side's channels on the left and the N side's on the right halved the channels'
+       capacitance (186 fF at X with both nets on both sides). The guard is to be checked on the
+       extracted core against five settling times (plan section 5.3).
+     - rows vi_gm_fall_264; doc/upmixer-sky130.md, "Node capacitance"; the guard check of the
+       extracted core
+     - open until the extracted core
+   * - Q24
+     - The load's extracted RF node carries 39.1 and 35.6 fF against the sizing's 30 fF wiring
+       estimate. 17.6 fF of it is met4 over met3 between the MIM's plates, and the sizing takes the
+       MIM 8.4 fF below the model card (no dw). RFP's resistor track lies one level farther out
+       than RFN's (3.2 fF).
+     - B
+     - The MIM is set again from the ac bench on the extracted core through the sizing generator
+       (review W5). The tracks' levels stay until the resistor array can swap them at its axis.
+     - rows c_mim_tt, c_mim_ss_hot, c_mim_ff_cold (primitives-sky130); the extracted core's ac
+       bench and flatness rows
+     - open until the extracted core
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

@@ -19,6 +19,7 @@ with test instances in tests/cases on both kits, judged by signoff/primitives-K.
 | unit array under the three above (rows, buses, straps, single-finger dummies) | `sibrf.primitives.array` | SKY130, SG13G2 | through the three above | doc/pair.md |
 | resistor array (res_high_po, rsil) | `sibrf.primitives.resistors` | SKY130, SG13G2 | res_50_K, res_ratio_K (value and ratio benches) | doc/resistors.md |
 | guard rings and the ring manifest | `sibrf.primitives.ring`, check `sibrf.checks.rings` | SKY130, SG13G2 | pair_ring_K, and every instance's manifest (`make rings`) | doc/rings.md |
+| MIM capacitor (sky130_fd_pr__cap_mim_m3_1) | `sibrf.primitives.mim`, maker `Sky130.mim` | SKY130 | cap_mim_sky130 (capacitance bench at each corner) | doc/mim.md |
 | 2 nH planar spiral and its lumped model | `sibrf.primitives.spiral` (SKY130 met5), `sibrf.primitives.inductor2` (SG13G2, the kit's PCell), `sibrf.spiral_model`, check `sibrf.checks.spiral` | SKY130, SG13G2 | spiral_2n_K (`make spirals`) | doc/spiral.md |
 
 A pair on SKY130 at the up-mixer's input size, written to a GDS (tests/test_readme.py runs this
@@ -42,9 +43,12 @@ finger from the finger sweep through `sibrf.sizing.fingers`), the three-tone con
 (`sibrf.sizing.expand`); design note doc/upmixer-sizing.md. The up-mixer on SKY130 at schematic
 level: xschem schematics bound to sizes.spice (designs/upmixer/sky130), the conv, conv264 and ac
 benches as xschem testbenches with their signoff and CACE tops (benches/sky130), and its
-configuration signoff/upmixer-sky130.toml, which stays out of CI's whole run until the layout
-exists; after `make`, `signoff sim signoff/upmixer-sky130.toml conv conv264 ac --schematic` runs
-its benches on the schematic (datasheet note doc/upmixer-sky130.md). Everything else of the plan is
+configuration signoff/upmixer-sky130.toml; after `make`, `signoff sim signoff/upmixer-sky130.toml
+conv conv264 ac --schematic` runs its benches on the schematic (datasheet note
+doc/upmixer-sky130.md). Its first layout cells, the VI converter and the tuned load, are drawn from
+sizes.spice by `python -m sibrf.blocks.upmixer --kit sky130 --cell vi_converter|load` (routing by
+role through `sibrf.route`) and judged in CI's whole run of that configuration with the
+converter's own bench (vi); the core and the whole block are not laid out yet. Everything else of the plan is
 listed, a row each, in signoff/pending.
 
 ## The two commands
@@ -73,10 +77,13 @@ On a fresh machine of the project's kind (the tools below on PATH, `$PDK_ROOT` s
     sibrf/primitives/    array.py (unit rows, buses, straps), quad.py (switching quartet), pair.py, mirror.py,
                          resistors.py (resistor arrays), ring.py (guard rings and the ring manifest),
                          spiral.py (the planar spiral), inductor2.py (SG13G2: the kit's PCell and its own extracted netlist)
+    sibrf/blocks/        upmixer.py (command line), vi_converter.py, load.py: the up-mixer's cells from sizes.spice
+    sibrf/route.py       buses, risers, channels and via stacks by routing role
+    sibrf/extracted.py   wiring capacitance per net of an extracted netlist
     sibrf/checks/        rings.py: the ring check (GDS against the ring manifest); spiral.py: the spiral check (GDS against its model record)
     sibrf/sizing/        hand calculations: switch on-resistance, the pair's gm and offset, the mirror's ratio, resistor arrays, gm/Id tables, the up-mixer sizing, its conv deck and expanded view
     sibrf/spiral_model.py  the spiral's lumped pi model (Wheeler and current-sheet inductance)
-    sibrf/bench/         fft.py: the conv figures from a record
+    sibrf/bench/         fft.py: the conv figures from a record; vi.py: the converter's vi and vistep figures
     sibrf/view.py        pictures of layouts for the docs (`make views`)
     designs/             xschem schematics and symbols (upmixer/sky130), sizes.tcl binding them to sizes.spice; generated and committed: triode and gm/Id tables, spiral models, sizes.spice, hand figures
     tests/cases/         the project's test inputs: test instances (parameters, hand-written schematics)

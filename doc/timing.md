@@ -22,6 +22,10 @@ the fourth at the commit that added it.
 | CI on a fresh clone with shared/ beside it, empty HOME, with the pair and mirror (634 tests, both configurations whole with two faults each), at fffa3a3 | the same | 146.7 s wall, 322 s CPU | 197.0 s wall, 258 s CPU (`taskset -c 0,1`) |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the resistor arrays, the pair in a double ring and the ring check (803 tests; `make rings` on 14 instances; both configurations whole, seven cells each, three faults each), at 42d2928 | the same | 180.7 s wall, 413 s CPU | 296.3 s wall, 423 s CPU (`taskset -c 0,1`) |
 | CI on a fresh clone with shared/ beside it, empty HOME, with the spirals (919 tests; `make spirals` on both instances, one drawn in `klayout -zz`; both configurations whole, eight cells each, four faults each), at 98a557b | the same | 207.4 s wall, 417 s CPU | 296.4 s wall, 419 s CPU (`taskset -c 0,1`) |
+| build of the up-mixer's vi_converter and load on SKY130 (2026-12-23, at 0c12cf3) | `make -B build/gds/upmixer-sky130/vi_converter.gds build/gds/upmixer-sky130/load.gds` | 0.8 s wall | not run |
+| drc, lvs and pex of vi_converter and load (80 and 12 devices extracted), same commit | `signoff run signoff/upmixer-sky130.toml --only drc,lvs,pex -j 8` | 8.5 s wall, 17.1 s CPU | not run |
+| `signoff run` whole on upmixer-sky130 (the two cells' layout checks; the vi bench on the extracted converter at three corners and at 1.8 V; the block's rows on the schematic, conv at 40 samples), on the tree of 0c12cf3 | `signoff run signoff/upmixer-sky130.toml -j 4` | 108.3 s wall, 393 s CPU | not run |
+| CI on a fresh clone with shared/ beside it, empty HOME, with upmixer-sky130 judged whole beside both primitives configurations (1051 tests), at 0c12cf3 | the same | CI_TIME | not run |
 
 Budget in core-minutes (architecture, section 9): with the pair and mirror, primitives-sky130 takes
 about 2.4 core-minutes of `signoff run` (143.7 s of CPU) and primitives-sg13g2 about 2.2 (131.3 s),
