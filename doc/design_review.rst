@@ -590,7 +590,9 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        at ss_hot and 1.8 V, 0.9 dB inside its -36 dBc row. With the tail restored as the core will
        restore it, the tt run reads -31.6 dBc, near the block's own -40 dBc. The cost comes from the
        extracted resistance on node A and VSS (both of M3's terminals): shorting it reads -51.1 dBc.
-       The gates' resistance costs 0.6 dB, the wiring's capacitance nothing.
+       The gates' resistance costs 0.6 dB, the wiring's capacitance nothing. At the crossing of ss
+       transistors with low passives (85 C, hd3 at 1.8 V) vi_hd3 reads -35.86 dBc, a miss by 0.14 dB
+       that no locked corner reaches.
      - B
      - None in this layout. Shorter fingers gain 4 to 5 dB (mirrors 2 x 9.91 um: -46.7 dBc; and
        input 5 x 6.25 um: -47.3 dBc), and the sizing's finger study weighed the mirror's ratio, not

@@ -25,7 +25,7 @@ the fourth at the commit that added it.
 | build of the up-mixer's vi_converter and load on SKY130 (2026-12-23, at 0c12cf3) | `make -B build/gds/upmixer-sky130/vi_converter.gds build/gds/upmixer-sky130/load.gds` | 0.8 s wall | not run |
 | drc, lvs and pex of vi_converter and load (80 and 12 devices extracted), same commit | `signoff run signoff/upmixer-sky130.toml --only drc,lvs,pex -j 8` | 8.5 s wall, 17.1 s CPU | not run |
 | `signoff run` whole on upmixer-sky130 (the two cells' layout checks; the vi bench on the extracted converter at three corners and at 1.8 V; the block's rows on the schematic, conv at 40 samples), on the tree of 0c12cf3 | `signoff run signoff/upmixer-sky130.toml -j 4` | 108.3 s wall, 393 s CPU | not run |
-| CI on a fresh clone with shared/ beside it, empty HOME, with upmixer-sky130 judged whole beside both primitives configurations (1051 tests), at 0c12cf3 | the same | CI_TIME | not run |
+| CI on a fresh clone with shared/ beside it, empty HOME, with upmixer-sky130 judged whole beside both primitives configurations (1051 tests), at 338e225 | the same | 235.0 s wall, with two `signoff sim` runs of the vi bench at -j 2 beside it | not run |
 
 Budget in core-minutes (architecture, section 9): with the pair and mirror, primitives-sky130 takes
 about 2.4 core-minutes of `signoff run` (143.7 s of CPU) and primitives-sg13g2 about 2.2 (131.3 s),

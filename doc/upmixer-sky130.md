@@ -425,6 +425,23 @@ reads the same row figures.
 | settle_1pct, extracted (ns) | 1.080 | 1.294 | 1.002 |
 | settle_01pct, extracted (ns) | 1.625 | 1.951 | 1.497 |
 
+Crossings, once outside CI on the same extracted cell. The temperature and supply crossings are
+`signoff sim signoff/upmixer-sky130.toml vi --corner C --at temp=T --at vdd=1.62`. The passives
+against the transistors ran from a scratch copy of the configuration with two added corners
+(build/lead/cross.toml, not kept): ss at 85 C and 1.62 V with low resistors and capacitors, and ff
+at -40 C and 1.98 V with high ones. The hd3 rows read at 1.8 V in those two.
+
+| crossing | gm_88 (mS) | gm_fall_264 (dB) | hd3 (dBc) | hd3_264 (dBc) | tail (mA) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 11.28 | 0.20 | -44.74 | -40.17 | 1.586 |
+| ff, 85 C, 1.62 V | 13.55 | 0.63 | -40.47 | -37.80 | 1.765 |
+| ss, 85 C, low passives (hd3 at 1.8 V) | 13.27 | 0.82 | -35.86 | -39.89 | 1.701 |
+| ff, -40 C, high passives (hd3 at 1.8 V) | 12.26 | 0.11 | -47.29 | -43.91 | 1.834 |
+
+The slow transistors with the low passives miss vi_hd3 by 0.14 dB. The locked corners pair the
+passives with the transistors, so no row of the configuration reaches this crossing. The miss is
+listed under design review Q21 with the cause above and is not mended here.
+
 Every row is met, but gm at ss_hot by 0.03 dB and HD3 at ss_hot by 0.9 dB. Two things move the
 figures, and neither is the gates' resistance (the input gates extract at 908 ohm a finger, and
 shorting the baseband nets' resistance moves HD3 by 0.6 dB):
