@@ -139,12 +139,8 @@ RULES = {
     "nwell_w": (840, "nwell.1: min width of nwell"),
     "ptap_nwell_s": (130, "difftap.11: min spacing of p+ tap to nwell"),
     "sdm_opposite_s": (130, "n/psd.7: min spacing of nsdm or psdm to diff or tap of the opposite implant"),
-    "ndiff_nwell_s": (340, "difftap.9: min spacing of n+ diff to nwell"),
-    "pdiff_nwell_enc": (180, "difftap.8: min enclosure of p+ diff by nwell"),
-    "nwell_s": (1270, "nwell.2a: min spacing of nwell to nwell"),
     # deep n-well
     "dnwell_w": (3000, "dnwell.2: min width of deep nwell"),
-    "dnwell_s": (6300, "dnwell.3: min spacing of deep nwell to deep nwell"),
     "dnwell_nwell_s": (4500, "nwell.7: min spacing of deep nwell to nwell outside it"),
     "nwell_dnwell_out": (400, "nwell.5a: nwell over the deep nwell's edge, outside it"),
     "nwell_dnwell_in": (1030, "nwell.5a / nwell.6: nwell over the deep nwell's edge, inside it (the hole's enclosure by deep nwell)"),
