@@ -5,7 +5,7 @@ We keep one row for every fault found in the up-mixer's plan (sibrf: architectur
 come from the first round of "Design review of the architecture". S1 to S3 are the cases of its
 second round, which we ran with short probes (cases 1 to 3 below). V1 to V5 come from its section
 "Review of the changed plan". P1 and P2 come from the sizing's own transistor-level runs, and D1 and D2 from the SKY130 schematic's
-runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 to Q19 from the spirals (doc/spiral.md), Q20 from the finger study (doc/upmixer-sizing.md, "Fingers"), Q21 to Q24 from the first cells of the layout (doc/upmixer-sky130.md, "Layout of the converter and the load"). M6, M7 and Y1 to Y5 are the plan's own review rows (sibrf: design review of the architecture) that the finger study answers. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
+runs. Q1 to Q8 come from the pair's and mirror's test instances (doc/pair.md, doc/mirror.md), Q9 to Q13 from the resistors and rings (doc/resistors.md, doc/rings.md), Q14 to Q19 from the spirals (doc/spiral.md), Q20 from the finger study (doc/upmixer-sizing.md, "Fingers"), Q21 to Q24 from the first cells of the layout (doc/upmixer-sky130.md, "Layout of the converter and the load"), Q25 from the baseband common mode ("The up-mixer on SKY130", section "Benches"). M6, M7 and Y1 to Y5 are the plan's own review rows (sibrf: design review of the architecture) that the finger study answers. W1 to W8 come from one fresh reviewer who read the requirements, the plan and the changes that
 the up-mixer sizing made to it (doc/upmixer-sizing.md, "Choices"). A row is fixed only when the
 test or run in its fifth column exists and passes. The up-mixer on SKY130 has its schematic, its
 benches, its configuration and the layout of the converter and the load (doc/upmixer-sky130.md),
@@ -634,6 +634,13 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
      - rows c_mim_tt, c_mim_ss_hot, c_mim_ff_cold (primitives-sky130); the extracted core's ac
        bench and flatness rows
      - open until the extracted core
+   * - Q25
+     - HD3, extracted converter and load, ss, 85 C, 1.8 V: -29.2 dBc (row -30) at baseband common
+       mode 1.175 V; -35.9 at 1.225 V.
+     - B
+     - Datasheet states vbb_cm and this room.
+     - issue 32's run
+     - open with Q21
 
 Section numbers in the table and below are those of the plan. The cases below were run before
 anything of the up-mixer existed, so they use stand-in circuits. Each case that held became a rule

@@ -55,11 +55,11 @@ sections "Results on the schematic" to "Crossings" were made again at commit 561
 finger study's fingers and the spiral model whose R_dc includes the outer end's met4 lead (9.206
 ohm). The section "Sizing iteration" keeps the runs of its own commits.
 
-- **conv and conv264.** I baseband cos and Q sin (vbb_pp / 4 peak per side), I-path LO cos and
-  Q-path LO -sin (vlo_pk per side around vdd - 0.4 V), so the wanted tone is flo + fbb. One run
-  holds the three LO tones, each with 1 ns of guard and one baseband period at a 4 ps maximum
-  step. The LO sources are changed by `alter`, with no reset and no alterparam. The record goes to
-  conv.dat, and `python -m sibrf.bench.fft` prints the figures.
+- **conv and conv264.** I baseband cos and Q sin (vbb_pp / 4 peak per side about vbb_cm), I-path
+  LO cos and Q-path LO -sin (vlo_pk per side around vdd - 0.4 V), so the wanted tone is flo + fbb.
+  One run holds the three LO tones, each with 1 ns of guard and one baseband period at a 4 ps
+  maximum step. The LO sources are changed by `alter`, with no reset and no alterparam. The record
+  goes to conv.dat, and `python -m sibrf.bench.fft` prints the figures.
 - **ac.** The LO is held at its peak on both paths (LOxP at lo_cm + vlo_pk, LOxN at lo_cm -
   vlo_pk), so one switch of each pair is on and no switch pair bridges RFP and RFN. Currents of
   0.5 A ac flow into RFP and out of RFN, so v(RFP) - v(RFN) reads |Z| per side. bw_ghz is the
@@ -68,6 +68,16 @@ ohm). The section "Sizing iteration" keeps the runs of its own commits.
 With the LO at its zero crossing instead, all four switches of a quad conduct and bridge RFP and
 RFN through two on-resistances. |Z| at 10 MHz then read 53.6 ohm against 62.7 ohm at the peak (tt,
 on the sizing's netlist of the first choices, before the iteration below).
+
+The baseband common mode is 1.225 V (vbb_cm of sizes.spice). Every bench centres the baseband on
+exactly that level, and every row is judged there. The rows hold only close to it. With the
+converter and the load as signoff extracts them and the quads on the schematic, the block's HD3 at
+Channel 1 (ss, 85 C, resistors and capacitors high, 1.8 V) reads -35.9 dBc at 1.225 V and
+-29.2 dBc at 1.175 V, so it fails its row (-30 dBc or better) 50 mV under vbb_cm. All on the
+schematic the same case reads -43.7 and -41.3 dBc, so the steep fall comes with the layout. The
+baseband driver must hold the common mode closer than 50 mV below 1.225 V. Run: issue 32's case,
+once outside CI, its deck not kept; the block is driven as in conv, Channel 1 only, with one
+baseband period after a 2 ns guard at a 4 ps step (design review Q25).
 
 ## Results on the schematic
 
