@@ -635,10 +635,10 @@ that a figure would be misread by a stated margin, and C marks a cost or a lesse
        bench and flatness rows
      - open until the extracted core
    * - Q25
-     - HD3, extracted converter and load, ss, 85 C, 1.8 V: -29.2 dBc (row -30) at baseband common
-       mode 1.175 V; -35.9 at 1.225 V.
+     - Block HD3 with extracted converter and load (ss, 85 C, 1.8 V) is -29.2 dBc (row -30) at
+       baseband common mode 1.175 V, -35.9 at 1.225 V.
      - B
-     - Datasheet states vbb_cm and this room.
+     - Datasheet states the room.
      - issue 32's run
      - open with Q21
 

@@ -50,7 +50,7 @@ probe that showed it is the static-LO run below.
 | gm/Id switch, input, mirror, source | 12, 10, 8, 6 | 12, 16, 12, 12 | SG13G2 spends inversion for headroom |
 | L of M1, M2 | 0.5 um | 0.5 um | SKY130 shortened from 1 um for a faster converter loop (hd3_264 on the schematic) |
 | LO common mode | vdd - 0.4 V (LO high at vdd) | vdd - 0.21 V | SKY130 a resistor-loaded LO buffer; SG13G2 puts S 50 mV above node A at tt |
-| baseband common mode | 1.225 V | 0.696 V | node A in the middle of its window at tt, by hand; on SKY130 the extracted converter leaves less room below 1.225 V than above it (issue 32; "The up-mixer on SKY130", section "Benches") |
+| baseband common mode | 1.225 V | 0.696 V | node A in the middle of its window at tt by hand, and on SKY130 the extracted converter leaves less room below 1.225 V than above it (issue 32 and "The up-mixer on SKY130", section "Benches") |
 | tuning MIM per side | 390 fF | 295 fF | flattest |Z| over the six tones in the worst corner, plus a calibration term |
 | compensation MIM per converter side | none | 2.14 pF | the two-pole loop's Q at 0.9 |
 | rated load per side | 64 fF | 121 fF | driver CS device at L min, gm 15 mS at gm/Id 10, behind 1 pF, 10 kohm bias |

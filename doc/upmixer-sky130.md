@@ -70,14 +70,15 @@ RFN through two on-resistances. |Z| at 10 MHz then read 53.6 ohm against 62.7 oh
 on the sizing's netlist of the first choices, before the iteration below).
 
 The baseband common mode is 1.225 V (vbb_cm of sizes.spice). Every bench centres the baseband on
-exactly that level, and every row is judged there. The rows hold only close to it. With the
-converter and the load as signoff extracts them and the quads on the schematic, the block's HD3 at
-Channel 1 (ss, 85 C, resistors and capacitors high, 1.8 V) reads -35.9 dBc at 1.225 V and
--29.2 dBc at 1.175 V, so it fails its row (-30 dBc or better) 50 mV under vbb_cm. All on the
-schematic the same case reads -43.7 and -41.3 dBc, so the steep fall comes with the layout. The
-baseband driver must hold the common mode closer than 50 mV below 1.225 V. Run: issue 32's case,
-once outside CI, its deck not kept; the block is driven as in conv, Channel 1 only, with one
-baseband period after a 2 ns guard at a 4 ps step (design review Q25).
+that level, and every row is judged there. The rows hold only close to it. With the converter and
+the load as signoff extracts them and the quads on the schematic, the block's HD3 at Channel 1 (ss,
+85 C, resistors and capacitors high, 1.8 V) reads -35.9 dBc at 1.225 V and -29.2 dBc at 1.175 V.
+It fails its row (-30 dBc or better) 50 mV under vbb_cm. All on the schematic the same case reads
+-43.7 and -41.3 dBc, and the steep fall comes with the layout. The baseband driver must hold the
+common mode closer than 50 mV below 1.225 V.
+
+Run: issue 32's case, once outside CI, with its deck not kept. The block is driven as in conv,
+Channel 1 only, with one baseband period after a 2 ns guard at a 4 ps step (design review Q25).
 
 ## Results on the schematic
 
